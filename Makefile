@@ -11,9 +11,9 @@ PYTHON   ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cells seq clean
+.PHONY: all cells seq cosim clean
 
-all: cells seq
+all: cells seq cosim
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -41,6 +41,39 @@ seq: build/seq/sdm_seq.spice
 build/seq/sdm_seq.spice: rtl/sdm_seq.sv scripts/synth_seq.sh scripts/seq_spice.py
 	PDK_ROOT=$(PDK_ROOT) sh scripts/synth_seq.sh
 
+# -----------------------------------------------------------------------------
+# Co-simulated sequencer
+# -----------------------------------------------------------------------------
+# The 256-cycle decks run the synthesised sequencer logic in Icarus on the
+# kit's Verilog cell models, and a copy of the top level that instantiates
+# that view. The flip-flops switch one tick (1 ps) after their clock, so
+# that they sample ahead of the clock gate's output as the real cells do.
+# A longer delay would let Icarus run ahead of ngspice, which cannot be
+# undone when ngspice rejects a step; d_cosim adds the cells' delay instead.
+
+KIT_VERILOG   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+COSIM_FLAGS   := -g2012 -DFUNCTIONAL -DUNIT_DELAY='\#0.001'
+COSIM_SOURCES := benches/sdm_seq_cosim.sv build/seq/sdm_seq.v \
+                 $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+cosim: build/seq/sdm_seq_cosim.vvp build/seq/sdm_cosim.spice
+
+build/seq/sdm_seq_cosim.vvp: benches/sdm_seq_cosim.sv build/seq/sdm_seq.spice Makefile
+	iverilog $(COSIM_FLAGS) -s sdm_seq_cosim -o $@ $(COSIM_SOURCES)
+
+# The reset bench compiles the view exactly as the decks load it, with the
+# bench as its top level.
+build/tests/seq_cosim/tb_sdm_seq_cosim.vvp: tests/seq/tb_sdm_seq_cosim.sv \
+    benches/sdm_seq_cosim.sv build/seq/sdm_seq.spice Makefile
+	@mkdir -p $(@D)
+	iverilog $(COSIM_FLAGS) -s tb_sdm_seq_cosim -o $@ $(COSIM_SOURCES) $<
+
+build/seq/sdm_cosim.spice: spice/sdm.spice
+	@mkdir -p build/seq
+	{ echo "* written by make from spice/sdm.spice, with the co-simulated sequencer"; \
+	  sed 's/ sdm_seq$$/ sdm_seq_cosim/' $<; } > $@
+	@test "$$(grep -c ' sdm_seq_cosim$$' $@)" = 1 || { echo "$@: no single sequencer"; rm -f $@; exit 1; }
+
 clean:
 	rm -rf build
 
@@ -53,7 +86,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff mode-change
+.PHONY: run test signoff mode-change density-kit density-compare
 
 run: all
 	signoff sim signoff/sdm.toml density --corner tt --samples 0 --at mode=0 --at vin=0.5
@@ -73,3 +106,24 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# density-kit: the 256-cycle runs with every cell on transistors at trtol = 1,
+# at every corner in both modes and at both inputs. density-compare: the same
+# runs as the sign-off makes them, against the last density-kit. Their logs
+# go to build/signoff/density-kit.log and density-cosim.log.
+COMPARE := --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at mode=0,1 --at vin=0.5,-0.5
+JOBS    ?= $(shell nproc)
+
+density-kit: all
+	@mkdir -p build/signoff
+	signoff sim signoff/sdm.toml density -D sequencer=kit -j $(JOBS) $(COMPARE) \
+	  --out build/signoff/density-kit > build/signoff/density-kit.log 2>&1; \
+	  status=$$?; cat build/signoff/density-kit.log; exit $$status
+
+density-compare: all
+	@mkdir -p build/signoff
+	signoff sim signoff/sdm.toml density -j $(JOBS) $(COMPARE) \
+	  --out build/signoff/density-cosim > build/signoff/density-cosim.log 2>&1; \
+	  status=$$?; cat build/signoff/density-cosim.log; exit $$status
+	$(PYTHON) scripts/compare_density.py build/signoff/density-kit.log \
+	  build/signoff/density-cosim.log

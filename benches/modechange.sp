@@ -8,10 +8,11 @@
 * make mode-change and is not a row of the sign-off.
 
 .param vin   = 0.5
-.param ten   = 0.5u
+.param ten   = 0.45u
 .param tm1   = 6u
 .param tm2   = 12u
 .param tstop = 17.5u
+.include $ROOT/spice/sdm.spice
 .include $ROOT/benches/sdm_fixture.inc
 ven      ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vmode    modes 0 pwl(0 {mode*vdd} {tm1} {mode*vdd} {tm1+1n} {(1-mode)*vdd}

@@ -7,6 +7,7 @@
 
 .param vin   = 0.5
 .param tstop = 3u
+.include $ROOT/spice/sdm.spice
 .include $ROOT/benches/sdm_fixture.inc
 ven      ens 0 0
 vmode    modes 0 {mode*vdd}

@@ -6,11 +6,12 @@
 * through the sleep, and return within 4 us of each rise of en.
 
 .param vin    = 0.5
-.param ten    = 0.5u
+.param ten    = 0.45u
 .param tpulse = 6u
 .param tsleep = 11u
-.param twake  = 13u
+.param twake  = 13.05u
 .param tstop  = 17.5u
+.include $ROOT/spice/sdm.spice
 .include $ROOT/benches/sdm_fixture.inc
 ven      ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {tpulse} {vdd} {tpulse+1n} 0
 +        {tpulse+50n} 0 {tpulse+51n} {vdd} {tsleep} {vdd} {tsleep+1n} 0

@@ -1,22 +1,22 @@
 * =============================================================================
 * sdm_fixture.inc          whole modulator with its bench sources
 * =============================================================================
-* Every deck that includes this sets mode and vin and drives the source
-* nodes ens and modes of the enable and mode pins. The references and the
-* bias source have their own supplies, so that i(vdd) is the modulator's
-* alone.
+* Every deck that includes this first includes a top level (spice/sdm.spice,
+* or build/seq/sdm_cosim.spice with the co-simulated sequencer), sets mode
+* and vin, and drives the source nodes ens and modes of the enable and mode
+* pins. The references and the bias source have their own supplies, so
+* that i(vdd) is the modulator's alone.
 
 .include $ROOT/spice/sdm_sampler.spice
 .include $ROOT/spice/sdm_int1.spice
 .include $ROOT/spice/sdm_int2.spice
-.include $ROOT/spice/sdm.spice
 
 .param tclk  = 200n
 .param tedge = 1n
 
 * Solver settings for the long runs. trtol = 1 keeps the kit flip-flops and
 * the divider from missing or doubling a capture, which the default of 7
-* does at ff_hot. In the wakeup deck at tt, against a Gear run with a 1 ns
+* does at ff_hot. The density deck raises it to 3 (see there). In the wakeup deck at tt, against a Gear run with a 1 ns
 * step and reltol = 1e-3, they gave the same dvalid time and mean of dout
 * and common modes within 0.5 mV, in a quarter of its time. KLU and device
 * bypass halve the cost of the idle sequencer cells.
@@ -43,6 +43,9 @@ vmib     bout   ibias 0
 * -----------------------------------------------------------------------------
 * Clock, enable, mode and input through 1 kohm with 1 ns edges
 * -----------------------------------------------------------------------------
+* clk rises at 100 ns and every 200 ns after. The decks raise en 50 ns
+* before a rising edge, so that the cycle in which the sequencer sees en
+* does not hang on a few picoseconds of delay.
 vclk     clks   0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk     clks   clk 1k
 ren      ens    en 1k

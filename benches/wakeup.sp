@@ -7,10 +7,11 @@
 * sample rate are taken over the 30 periods, and the mean of dout must
 * follow the input.
 
-.param ten   = 1u
+.param ten   = 1.05u
 .param vin   = 0.5
 .param tper  = {200n*(1+mode)}
 .param tstop = {ten+4.6u+31*tper}
+.include $ROOT/spice/sdm.spice
 .include $ROOT/benches/sdm_fixture.inc
 ven      ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 vmode    modes 0 {mode*vdd}

@@ -9,18 +9,24 @@
 
 `timescale 1ns / 1ps
 
-module sdm_seq #(
+// -----------------------------------------------------------------------------
+// Sequence logic
+// -----------------------------------------------------------------------------
+// The mixed-signal decks of 256 cycles run this module in Icarus, behind the
+// kit output drivers of sdm_seq, so its ports are exactly the drivers' inputs.
+
+module sdm_seq_logic #(
     parameter int RST_CYCLES   = 12,  // rst released 2.4 to 2.8 us after en
     parameter int VALID_CYCLES = 3    // dvalid 0.6 us after rst falls
 ) (
     input  logic clk,
     input  logic en,
     input  logic mode,
-    output logic mode_q,
-    output logic clk_en,
-    output logic rst,
-    output logic rstb,
-    output logic dvalid
+    output logic mode_q_int,
+    output logic clk_en_int,
+    output logic rst_int,
+    output logic rstb_int,
+    output logic dvalid_int
 );
 
     localparam int COUNT_BITS = $clog2(RST_CYCLES + 1);
@@ -100,15 +106,47 @@ module sdm_seq #(
         end
     end
 
-    // Output drivers: rst and rstb each drive about 200 fF of switch gates
-    logic rst_int, dvalid_int;
     assign rst_int    = ~released;
+    assign rstb_int   = released;
+    assign clk_en_int = en_sync;
+    assign mode_q_int = mode_reg;
     assign dvalid_int = valid & ~mode_change;  // drops on the synchroniser's edge
 
+endmodule
+
+// -----------------------------------------------------------------------------
+// Sequencer with its output drivers
+// -----------------------------------------------------------------------------
+
+module sdm_seq (
+    input  logic clk,
+    input  logic en,
+    input  logic mode,
+    output logic mode_q,
+    output logic clk_en,
+    output logic rst,
+    output logic rstb,
+    output logic dvalid
+);
+
+    logic mode_q_int, clk_en_int, rst_int, rstb_int, dvalid_int;
+
+    sdm_seq_logic logic_core (
+        .clk       (clk),
+        .en        (en),
+        .mode      (mode),
+        .mode_q_int(mode_q_int),
+        .clk_en_int(clk_en_int),
+        .rst_int   (rst_int),
+        .rstb_int  (rstb_int),
+        .dvalid_int(dvalid_int)
+    );
+
+    // rst and rstb each drive about 200 fF of switch gates
     sky130_fd_sc_hd__buf_4 rst_driver    (.A(rst_int),    .X(rst));
-    sky130_fd_sc_hd__buf_4 rstb_driver   (.A(released),   .X(rstb));
-    sky130_fd_sc_hd__buf_4 clk_en_driver (.A(en_sync),    .X(clk_en));
-    sky130_fd_sc_hd__buf_4 mode_q_driver (.A(mode_reg),   .X(mode_q));
+    sky130_fd_sc_hd__buf_4 rstb_driver   (.A(rstb_int),   .X(rstb));
+    sky130_fd_sc_hd__buf_4 clk_en_driver (.A(clk_en_int), .X(clk_en));
+    sky130_fd_sc_hd__buf_4 mode_q_driver (.A(mode_q_int), .X(mode_q));
     sky130_fd_sc_hd__buf_4 dvalid_driver (.A(dvalid_int), .X(dvalid));
 
 endmodule

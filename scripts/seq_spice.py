@@ -3,8 +3,9 @@
 # seq_spice.py          kit-cell stubs and SPICE netlist of sdm_seq
 # =============================================================================
 """stubs KIT_SPICE OUT.v: port stubs of every kit cell, in the SPICE port order.
-netlist KIT_SPICE YOSYS.spice OUT.spice: ties the power pins and appends the
-subcircuits of the cells used, with junction areas."""
+netlist KIT_SPICE YOSYS.spice OUT.spice: ties the power pins, passes vdd and
+vss down to the sequencer's own modules, and appends the subcircuits of the
+cells used, with junction areas."""
 import re
 import sys
 
@@ -48,10 +49,14 @@ def with_junctions(line):
 
 def netlist(kit, yosys_spice, out):
     cells = kit_cells(kit)
+    source = open(yosys_spice).readlines()
+    own = {line.split()[1] for line in source if line.lower().startswith(".subckt")}
     used, lines = [], []
-    for line in open(yosys_spice):
+    for line in source:
         fields = line.split()
-        if fields and fields[0].upper().startswith("X") and fields[-1] in cells:
+        if fields and fields[0].upper().startswith("X") and fields[-1] in own:
+            line = " ".join(fields[:-1] + ["vdd", "vss", fields[-1]]) + "\n"
+        elif fields and fields[0].upper().startswith("X") and fields[-1] in cells:
             ports = cells[fields[-1]][0]
             nets = fields[1:-1]
             assert len(nets) == len(ports), line

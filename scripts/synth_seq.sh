@@ -17,7 +17,7 @@ python3 scripts/seq_spice.py stubs $KIT/spice/sky130_fd_sc_hd.spice $OUT/kit_stu
 yosys -q -l $OUT/synth.log -p "
 read_verilog -lib $OUT/kit_stubs.v
 read_verilog -sv -DSYNTHESIS rtl/sdm_seq.sv
-synth -top sdm_seq -flatten
+synth -top sdm_seq
 dfflibmap -liberty $LIB -dont_use *lpflow*
 abc -liberty $LIB -dont_use *lpflow* -dont_use *probe* -dont_use *clkdly*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

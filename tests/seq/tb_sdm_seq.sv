@@ -53,7 +53,7 @@ module tb_sdm_seq;
         fail("mode_q changed while rst was low");
 
     // The sequence state must not be clocked once dvalid is high
-    always @(posedge dut.gclk) if (started && dvalid && dut.mode_change === 1'b0)
+    always @(posedge dut.logic_core.gclk) if (started && dvalid && dut.logic_core.mode_change === 1'b0)
         fail("gated clock ran after dvalid");
 
     // Times of the last edges

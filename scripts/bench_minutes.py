@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench_minutes.py          core-minutes of each bench in a sign-off run
+# =============================================================================
+"""bench_minutes.py SPEC_FOLDER: one line per bench of the runs under
+SPEC_FOLDER/BENCH/RUN, each run on one core from its deck to its log."""
+import pathlib
+import sys
+
+
+def run_seconds(run):
+    deck, log = run / "run.sp", run / "run.log"
+    if not deck.is_file() or not log.is_file():
+        raise ValueError(f"{run}: no run.sp or run.log")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{run}: log older than its deck")
+    return seconds
+
+
+def bench_minutes(spec):
+    spec = pathlib.Path(spec)
+    benches = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise ValueError(f"{bench}: no runs")
+        times = [run_seconds(run) for run in runs]
+        benches[bench.name] = (len(times), sum(times) / 60, max(times) / 60)
+    if not benches:
+        raise ValueError(f"{spec}: no benches")
+    return benches
+
+
+def table(benches):
+    lines = ["| Bench | Runs | Core-minutes | Longest run (min) |",
+             "|---|---|---|---|"]
+    ordered = sorted(benches.items(), key=lambda item: -item[1][1])
+    for name, (runs, total, longest) in ordered:
+        lines.append(f"| {name} | {runs} | {total:.1f} | {longest:.1f} |")
+    runs = sum(value[0] for value in benches.values())
+    total = sum(value[1] for value in benches.values())
+    lines.append(f"| all | {runs} | {total:.1f} | |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    try:
+        print(table(bench_minutes(sys.argv[1])))
+    except (OSError, ValueError) as error:
+        sys.exit(f"bench_minutes: {error}")

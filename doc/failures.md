@@ -101,3 +101,27 @@ with its cause and the fix that was kept.
 5. **Sleep check caught its own edge.** The rewake deck took the highest
    dvalid level from the instant en fell, which includes dvalid's own fall,
    and read 1.87 V. The window now starts 50 ns after en falls.
+6. **The co-simulated sequencer ran late.** The input bridges and d_cosim
+   each add 1 ns by default, so clk_en rose 2.6 ns and dvalid 2.0 ns later
+   than with the sequencer on transistors (sequencer deck at tt). The input
+   bridge now has 1 ps and d_cosim 0.4 ns, the clock-to-output delay of
+   dfrtp_1 at tt (item 7 gives where the 0.4 ns sits).
+7. **Icarus ran ahead of ngspice.** With the kit's flip-flops at a 0.4 ns
+   unit delay, d_cosim let Icarus advance to each output change before
+   ngspice had reached that time, and when ngspice then rejected a step
+   the shim printed "time reversal", which voids the run in the sign-off.
+   The flip-flops now switch one tick (1 ps) after their clock, which still
+   orders them ahead of the clock gate's output, and the 0.4 ns is added on
+   the ngspice side.
+8. **A raised trtol had no effect with an XSPICE device.** ngspice cuts
+   trtol to 1 wherever an XSPICE device is present ("Reducing trtol to 1").
+   The co-simulated density deck sets the control variable xtrtol before
+   the run as well as the option. A .control block placed after the one
+   that runs the analysis is too late.
+9. **trtol = 3 lost a phase.** With the sequencer co-simulated, the
+   256-cycle run at ff_hot in 2.5 MS/s mode at +0.5 FS lost one ph2 pulse
+   (mean period 0.78 ns long), while its count of ones still matched the
+   run on transistors. The comparison of views now checks the period too,
+   and the deck uses trtol = 2, which matched at every corner, mode and
+   input (make density-compare, README section 3).
+

@@ -64,9 +64,9 @@ build/seq/sdm_seq_cosim.vvp: benches/sdm_seq_cosim.sv build/seq/sdm_seq.spice Ma
 # The reset bench compiles the view exactly as the decks load it, with the
 # bench as its top level.
 build/tests/seq_cosim/tb_sdm_seq_cosim.vvp: tests/seq/tb_sdm_seq_cosim.sv \
-    benches/sdm_seq_cosim.sv build/seq/sdm_seq.spice Makefile
+    tests/seq/wake_checks.svh benches/sdm_seq_cosim.sv build/seq/sdm_seq.spice Makefile
 	@mkdir -p $(@D)
-	iverilog $(COSIM_FLAGS) -s tb_sdm_seq_cosim -o $@ $(COSIM_SOURCES) $<
+	iverilog $(COSIM_FLAGS) -Itests/seq -s tb_sdm_seq_cosim -o $@ $(COSIM_SOURCES) $<
 
 build/seq/sdm_cosim.spice: spice/sdm.spice
 	@mkdir -p build/seq

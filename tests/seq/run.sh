@@ -7,7 +7,7 @@ set -e
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 WORK=${SIGNOFF_DIR:-$ROOT/build/tests/seq}
 mkdir -p "$WORK"
-iverilog -g2012 -Wall -o "$WORK/tb_sdm_seq.vvp" \
+iverilog -g2012 -Wall -I "$ROOT/tests/seq" -o "$WORK/tb_sdm_seq.vvp" \
     "$ROOT/rtl/sdm_seq.sv" "$ROOT/tests/seq/tb_sdm_seq.sv"
 vvp -n "$WORK/tb_sdm_seq.vvp" | tee "$WORK/tb_sdm_seq.log"
 grep -q '^failures = 0$' "$WORK/tb_sdm_seq.log" &&

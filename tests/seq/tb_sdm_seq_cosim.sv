@@ -23,7 +23,6 @@ module tb_sdm_seq_cosim;
 
     int failures = 0;
     int unknown_outputs = 0;
-    realtime t_en_rise, t_rst_fall, t_valid_rise;
     logic en_late;
     assign #1 en_late = en;
 
@@ -60,33 +59,7 @@ module tb_sdm_seq_cosim;
     always @(mode_q) if ($time > 0 && rst !== 1'b1)
         fail("mode_q changed while rst was low");
 
-    // Times of the last edges
-    always @(posedge en) t_en_rise = $realtime;
-    always @(negedge rst) t_rst_fall = $realtime;
-    always @(posedge dvalid) begin
-        t_valid_rise = $realtime;
-        if (t_valid_rise - t_rst_fall < 3 * CLK_PERIOD - 1 ||
-            t_valid_rise - t_rst_fall > 3 * CLK_PERIOD + 1)
-            fail($sformatf("dvalid %0.1f ns after rst fell, not 3 clocks",
-                           t_valid_rise - t_rst_fall));
-    end
-
-    // Waits for a whole sequence from the last en rise and checks its times.
-    // The rise of dvalid is timed here, since the wait may return before the
-    // edge process above has run.
-    task automatic check_wake(input string name, input logic expect_mode);
-        realtime t0, t_valid;
-        #1 t0 = t_en_rise;
-        wait (dvalid === 1'b1);
-        t_valid = $realtime;
-        $display("%s: rst fell %0.1f ns, dvalid rose %0.1f ns after en, mode_q %b",
-                 name, t_rst_fall - t0, t_valid - t0, mode_q);
-        if (t_rst_fall - t0 < 2380 || t_rst_fall - t0 > 2820)
-            fail($sformatf("%s: rst fell %0.1f ns after en", name, t_rst_fall - t0));
-        if (t_valid - t0 < 2980 || t_valid - t0 > 3420)
-            fail($sformatf("%s: dvalid rose %0.1f ns after en", name, t_valid - t0));
-        if (mode_q !== expect_mode) fail($sformatf("%s: mode_q is %b", name, mode_q));
-    endtask
+    `include "wake_checks.svh"
 
     initial begin
         // power-up with en low and no edge on it
@@ -120,18 +93,14 @@ module tb_sdm_seq_cosim;
         check_wake("wake mode 1", 1'b1);
 
         #1000;
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
+        report();
     end
 
     // Watchdog
     initial begin
         #30000;
         fail("watchdog");
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $finish;
+        report();
     end
 
 endmodule

@@ -108,9 +108,11 @@ signoff: all
 	done
 
 # density-kit: the 256-cycle runs with every cell on transistors at trtol = 1,
-# at every corner in both modes and at both inputs. density-compare: the same
-# runs as the sign-off makes them, against the last density-kit. Their logs
-# go to build/signoff/density-kit.log and density-cosim.log.
+# at every corner in both modes and at both inputs, then the mismatch samples
+# of the sign-off at tt. density-compare: the same corners, modes and inputs
+# as the sign-off makes them, against the last density-kit. Their logs go to
+# build/signoff/density-kit.log, density-kit-samples.log and
+# density-cosim.log.
 COMPARE := --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at mode=0,1 --at vin=0.5,-0.5
 JOBS    ?= $(shell nproc)
 
@@ -119,6 +121,9 @@ density-kit: all
 	signoff sim signoff/sdm.toml density -D sequencer=kit -j $(JOBS) $(COMPARE) \
 	  --out build/signoff/density-kit > build/signoff/density-kit.log 2>&1; \
 	  status=$$?; cat build/signoff/density-kit.log; exit $$status
+	signoff sim signoff/sdm.toml density -D sequencer=kit -j $(JOBS) --corner tt --at mode=0 \
+	  --out build/signoff/density-kit-samples > build/signoff/density-kit-samples.log 2>&1; \
+	  status=$$?; cat build/signoff/density-kit-samples.log; exit $$status
 
 density-compare: all
 	@mkdir -p build/signoff

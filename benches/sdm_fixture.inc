@@ -16,10 +16,11 @@
 
 * Solver settings for the long runs. trtol = 1 keeps the kit flip-flops and
 * the divider from missing or doubling a capture, which the default of 7
-* does at ff_hot. The density deck raises it to 3 (see there). In the wakeup deck at tt, against a Gear run with a 1 ns
+* does at ff_hot. In the wakeup deck at tt, against a Gear run with a 1 ns
 * step and reltol = 1e-3, they gave the same dvalid time and mean of dout
 * and common modes within 0.5 mV, in a quarter of its time. KLU and device
-* bypass halve the cost of the idle sequencer cells.
+* bypass halve the cost of the idle sequencer cells. The co-simulated
+* density deck raises trtol to 2.
 .options reltol=2e-3 trtol=1 klu bypass=1
 
 * supply and references

@@ -13,7 +13,7 @@ only the requirements and the plan, and again later from the plan and the
 specification alone. The table lists each failing case that held for the
 plan, its severity, the fix, and the test or run that covers it. The last
 column says whether that test has run on the circuit, in the run of
-.ci/run on commit ceebd19 unless it names another run. Every run so far is
+.ci/run on commit e9fb029 unless it names another run. Every run so far is
 of the schematic.
 
 .. list-table::
@@ -91,9 +91,9 @@ of the schematic.
        sequence.
      - The sequencer's RTL bench; the clkgen_mode rows; make mode-change
        on the whole modulator.
-     - Run. make mode-change at tt, from each mode and back, gave no
-       phase shorter than 94.3 ns; dvalid fell 301 ns after each mode edge
-       and returned 3.50 us after it.
+     - Run. make mode-change at tt on commit ceebd19, from each mode and
+       back, gave no phase shorter than 94.3 ns; dvalid fell 301 ns after
+       each mode edge and returned 3.50 us after it.
    * - The CI time is underestimated.
      - degrades
      - The per-run cost is measured before the CI list is fixed; decks save
@@ -124,3 +124,58 @@ of the schematic.
      - wakeup_rate (sample rate within 1 %) and wakeup_loop (mean of dout
        against the input) rows.
      - Run.
+   * - CI does not fit a 2-core machine. The 20 density runs took about
+       300 of the 375 core-minutes of .ci/run.
+     - blocks every landing on a 2-core machine
+     - The sequencer's logic is co-simulated in Icarus in the 256-cycle
+       runs, behind its kit drivers on transistors, at trtol = 2. Budget of
+       4 core-minutes per long run and 200 for .ci/run.
+     - .ci/run prints each bench's core-minutes, recorded in the README.
+     - Run on commit e9fb029: 113.8 core-minutes in .ci/run, 2.9 to 4.0
+       for each 256-cycle run (README section 5).
+   * - A raised trtol or a new view can lose a phase or move the wake-up
+       cycle, and a comparison that forgives one count can hide the count
+       that flips a verdict.
+     - could give a hollow pass or a false fail
+     - A setting is kept only where, at every corner, in both modes and at
+       both inputs, the dvalid cycle is the same, the reset and clock-enable
+       edges agree within 1 ns, the counts within one and the mean period
+       within 0.1 ns, with no verdict changed. en rises 50 ns before a
+       clock edge in the decks.
+     - make density-kit and make density-compare; density_valid and
+       density_period rows in CI.
+     - Run on commit e9fb029. trtol = 3 lost a ph2 pulse at ff_hot in
+       2.5 MS/s mode and was dropped; trtol = 2 agreed in all 16 runs
+       (README section 3).
+   * - The co-simulated sequencer never clears where its clear waits for an
+       edge of en, and the bridges' defaults suit no 1.62 to 1.98 V supply.
+     - blocks every density row
+     - The view runs the synthesised netlist on the kit's cell models,
+       whose flip-flops clear on the level of en. Bridge levels and
+       threshold come from the corner's vdd.
+     - The Icarus reset bench of the view starts with en low from time
+       zero and fails on any unknown output.
+     - Run in the project's tests.
+   * - Co-simulating the sequencer puts a digital model in the path to the
+       integrators' reset.
+     - could weaken the whole-circuit rows
+     - Only the 256-cycle runs co-simulate it. The wakeup, rewake and
+       powerdown decks keep every cell on transistors, and the 256-cycle
+       set on transistors is a make target.
+     - wakeup_loop and wakeup_rate rows at every corner in both modes;
+       make density-kit.
+     - Run. The all-transistor 256-cycle runs, the mismatch samples among
+       them, gave the same verdicts (README section 3).
+   * - The vcm divider draws 16 uA from the references in power-down.
+     - degrades sleep current
+     - NMOS series switch at the vrefn end, opened while en is low.
+     - A project row on the references' current in power-down.
+     - Not built yet (vref_powerdown in signoff/pending).
+   * - The settling figure (0.0016 %) sits near the solver's resolution,
+       so the bench has not been shown to see a real settling error.
+     - could hide a settling miss
+     - None in the plan.
+     - A planted circuit fault (a tail device a tenth of its width) must
+       fail the settling row.
+     - Not built yet (fault_circuit in signoff/pending).
+

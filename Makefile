@@ -116,19 +116,18 @@ signoff: all
 COMPARE := --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at mode=0,1 --at vin=0.5,-0.5
 JOBS    ?= $(shell nproc)
 
+# density_sim NAME, OPTIONS: the density bench into build/signoff/NAME, with
+# its log kept beside it and printed, and signoff's exit status
+density_sim = signoff sim signoff/sdm.toml density -j $(JOBS) $(2) --out build/signoff/$(1) \
+  > build/signoff/$(1).log 2>&1; status=$$?; cat build/signoff/$(1).log; exit $$status
+
 density-kit: all
 	@mkdir -p build/signoff
-	signoff sim signoff/sdm.toml density -D sequencer=kit -j $(JOBS) $(COMPARE) \
-	  --out build/signoff/density-kit > build/signoff/density-kit.log 2>&1; \
-	  status=$$?; cat build/signoff/density-kit.log; exit $$status
-	signoff sim signoff/sdm.toml density -D sequencer=kit -j $(JOBS) --corner tt --at mode=0 \
-	  --out build/signoff/density-kit-samples > build/signoff/density-kit-samples.log 2>&1; \
-	  status=$$?; cat build/signoff/density-kit-samples.log; exit $$status
+	$(call density_sim,density-kit,-D sequencer=kit $(COMPARE))
+	$(call density_sim,density-kit-samples,-D sequencer=kit --corner tt --at mode=0)
 
 density-compare: all
 	@mkdir -p build/signoff
-	signoff sim signoff/sdm.toml density -j $(JOBS) $(COMPARE) \
-	  --out build/signoff/density-cosim > build/signoff/density-cosim.log 2>&1; \
-	  status=$$?; cat build/signoff/density-cosim.log; exit $$status
+	$(call density_sim,density-cosim,$(COMPARE))
 	$(PYTHON) scripts/compare_density.py build/signoff/density-kit.log \
 	  build/signoff/density-cosim.log

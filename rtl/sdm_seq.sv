@@ -12,8 +12,9 @@
 // -----------------------------------------------------------------------------
 // Sequence logic
 // -----------------------------------------------------------------------------
-// The mixed-signal decks of 256 cycles run this module in Icarus, behind the
-// kit output drivers of sdm_seq, so its ports are exactly the drivers' inputs.
+// The 256-cycle decks run this module's synthesised netlist in Icarus, behind
+// the kit output drivers of sdm_seq, so its ports are exactly the drivers'
+// inputs.
 
 module sdm_seq_logic #(
     parameter int RST_CYCLES   = 12,  // rst released 2.4 to 2.8 us after en

@@ -11,9 +11,9 @@ PYTHON   ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cells seq cosim clean
+.PHONY: all cells seq cosim layout extract plots clean
 
-all: cells seq cosim
+all: cells seq cosim layout extract
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -74,6 +74,48 @@ build/seq/sdm_cosim.spice: spice/sdm.spice
 	  sed 's/ sdm_seq$$/ sdm_seq_cosim/' $<; } > $@
 	@test "$$(grep -c ' sdm_seq_cosim$$' $@)" = 1 || { echo "$@: no single sequencer"; rm -f $@; exit 1; }
 
+# -----------------------------------------------------------------------------
+# Layout of the first integrator
+# -----------------------------------------------------------------------------
+# Each script under layout/ draws one cell in Magic, run from build/layout so
+# that the top cell finds the blocks' .mag files there.
+
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_BLOCKS := sdm_tg sdm_ota1 sdm_cmfb
+
+layout: build/layout/sdm_int1.gds
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.gds build/layout/$*.ports
+	cd build/layout && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	@test -f $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/sdm_int1.gds: layout/sdm_int1.tcl $(LAYOUT_BLOCKS:%=build/layout/%.mag)
+	@rm -f $@ build/layout/sdm_int1.mag build/layout/sdm_int1.ports
+	cd build/layout && $(MAGIC) $(CURDIR)/$< > sdm_int1.log 2>&1 < /dev/null || { tail -20 sdm_int1.log; exit 1; }
+	@test -f $@ || { echo "$@ was not written"; tail -20 build/layout/sdm_int1.log; exit 1; }
+
+# The decks simulate Magic's extraction of sdm_int1, as signoff extract
+# writes it, with each device's fingers joined into one multi-finger device
+# and the dummies dropped. The drawn fingers cost a fifth more time in every
+# whole-modulator run, and the joined netlist is the same circuit.
+
+extract: build/extracted/sdm_int1_merged.spice
+
+build/extracted/sdm_int1_merged.spice: build/layout/sdm_int1.gds scripts/merge_fingers.py \
+    signoff/int1.toml spice/sdm_int1.spice spice/sdm_sampler.spice $(NETLISTS)
+	@rm -f $@ build/extracted/sdm_int1.spice
+	signoff extract signoff/int1.toml sdm_int1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/sdm_int1.spice $@
+
+# The datasheet's picture of the layout, committed; make plots renews it.
+plots: doc/sdm_int1_layout.png
+
+doc/sdm_int1_layout.png: build/layout/sdm_int1.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
 clean:
 	rm -rf build
 
@@ -86,7 +128,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff mode-change density-kit density-compare
+.PHONY: run test signoff mode-change density-kit density-compare crossings
 
 run: all
 	signoff sim signoff/sdm.toml density --corner tt --samples 0 --at mode=0 --at vin=0.5
@@ -131,3 +173,22 @@ density-compare: all
 	$(call density_sim,density-cosim,$(COMPARE))
 	$(PYTHON) scripts/compare_density.py build/signoff/density-kit.log \
 	  build/signoff/density-cosim.log
+
+# crossings: each block's shortest bench at the crossings of the
+# specification's ranges, from crossings/sdm_crossings.toml, which CI does
+# not run. Each bench's figures and row verdicts go to
+# build/signoff/crossings/BENCH.log, and a failing row does not stop the rest.
+CROSSING_BENCHES := ota1 ota2 cmfb comp comp_offset clkgen bias sequencer settling wakeup
+CROSSING_CORNERS := ff_hot_lowv,ss_cold_fastrc,ff_hot_slowrc,sf_cold,fs_cold,sf_hot,fs_hot
+
+crossings: all
+	@mkdir -p build/signoff/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench"; \
+	  signoff sim crossings/sdm_crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	    -j $(JOBS) --out build/signoff/crossings/$$bench \
+	    > build/signoff/crossings/$$bench.log 2>&1; \
+	  echo "signoff sim exit status $$?" >> build/signoff/crossings/$$bench.log; \
+	  grep -E '^row |exit status' build/signoff/crossings/$$bench.log; \
+	done
+

@@ -29,7 +29,9 @@ Xdut inp inn clkc outp outn vdd vss sdm_comp
 .save v(din) v(outp) v(outn)
 .tran 0.1n 12u
 
-.meas tran vup find v(din) when v(outp)=vh rise=1
+* The first decisions after the operating point can fall either way at the
+* fast corners, so the upward trip is looked for after 0.5 us (-27.5 mV).
+.meas tran vup find v(din) when v(outp)=vh rise=1 td=0.5u
 .meas tran vdown find v(din) when v(outn)=vh rise=1 td=6u
 .meas tran offset_mv param='(vup + vdown) / 2 * 1000'
 .meas tran hysteresis_mv param='(vup - vdown) * 1000'

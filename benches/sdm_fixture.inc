@@ -5,10 +5,10 @@
 * or build/seq/sdm_cosim.spice with the co-simulated sequencer), sets mode
 * and vin, and drives the source nodes ens and modes of the enable and mode
 * pins. The references and the bias source have their own supplies, so
-* that i(vdd) is the modulator's alone.
+* that i(vdd) is the modulator's alone. The first integrator is the
+* sign-off's extracted netlist; the second is included here.
 
 .include $ROOT/spice/sdm_sampler.spice
-.include $ROOT/spice/sdm_int1.spice
 .include $ROOT/spice/sdm_int2.spice
 
 .param tclk  = 200n

@@ -14,7 +14,7 @@
 .param tstop = 2.46u
 
 .include $ROOT/spice/sdm_sampler.spice
-.include $ROOT/spice/sdm_int1.spice
+
 
 * supply, references and controls
 vdd      vdd    0 {vdd}

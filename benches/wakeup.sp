@@ -5,7 +5,8 @@
 * 30 sample periods on a +0.5 FS input: the common modes at dvalid are
 * compared with the mean over the last period, the supply current and the
 * sample rate are taken over the 30 periods, and the mean of dout must
-* follow the input.
+* follow the input. vcm, whose divider is open in power-down and which
+* starts from vrefp, must be back at its mid-point when the reset ends.
 
 .param ten   = 1.05u
 .param vin   = 0.5
@@ -18,7 +19,7 @@ vmode    modes 0 {mode*vdd}
 
 .save v(vdd) v(en) v(mode) v(dout) v(dvalid) v(xdut.ph1) v(xdut.ph2)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(inps) v(inns)
-.save i(vdd) i(vmib)
+.save v(xdut.vcm) v(xdut.rst) v(vrefp) v(vrefn) i(vdd) i(vmib) i(vrefp) i(vrefn)
 .tran 5n {tstop} 0 20n
 
 .control
@@ -51,11 +52,23 @@ let cm2_error_mv = abs(cm2a - cm2z)*1000
 echo "cm1_error_mv = $&cm1_error_mv"
 echo "cm2_error_mv = $&cm2_error_mv"
 
+* vcm when the reset ends, against the divider's mid-point
+meas tran trst when v(xdut.rst)=$&half fall=1 td=$&ten
+meas tran vcmrst find v(xdut.vcm) at=$&trst
+let vcm_reset_mv = abs(vcmrst - (v(vrefp)[0] + v(vrefn)[0])/2)*1000
+echo "vcm_reset_mv = $&vcm_reset_mv"
+
 * supply current, VDD plus the current into ibias
 let itotal = -i(vdd) + i(vmib)
 meas tran iavg avg itotal from=$&ta to=$&tz
 let idd_ua = iavg*1e6
 echo "idd_ua = $&idd_ua"
+
+* references, the larger of their two currents
+meas tran irefp avg i(vrefp) from=$&ta to=$&tz
+meas tran irefn avg i(vrefn) from=$&ta to=$&tz
+let iref_ua = (abs(irefp) + abs(irefn) + abs(abs(irefp) - abs(irefn)))/2*1e6
+echo "iref_ua = $&iref_ua"
 
 * sample rate and loop activity
 let period   = (tz - ta)/30

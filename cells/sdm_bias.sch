@@ -306,13 +306,19 @@ C {sky130_fd_pr/res_high_po.sym} -350 200 0 0 {name=R1 W=1 L=56 model=res_high_p
 C {lab_pin.sym} -350 170 0 1 {name=l185 lab=vrefp}
 C {lab_pin.sym} -350 230 0 1 {name=l186 lab=vcm}
 C {lab_pin.sym} -370 200 0 0 {name=l187 lab=vss}
-T {18.6 kohm: vcm sees 9.3 kohm, so reset and switch currents move it by mV only; 16 uA from the references} -310 190 0 0 0.2 0.2 {}
+T {18.6 kohm: vcm sees 9.3 kohm, so reset and switch currents move it by mV only; 16 uA from the references while awake} -310 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -350 350 0 0 {name=R2 W=1 L=56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -350 320 0 1 {name=l188 lab=vcm}
-C {lab_pin.sym} -350 380 0 1 {name=l189 lab=vrefn}
+C {lab_pin.sym} -350 380 0 1 {name=l189 lab=vcmsw}
 C {lab_pin.sym} -370 350 0 0 {name=l190 lab=vss}
-T {matches R1} -310 340 0 0 0.2 0.2 {}
+T {matches R1 with the switch's 0.1 kohm} -310 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -350 500 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} -350 470 0 1 {name=l191 lab=vcm}
 C {lab_pin.sym} -350 530 0 1 {name=l192 lab=vss}
 T {3.3 pF: a 1 pF sample dumps little on vcm} -310 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -350 650 0 0 {name=MVS L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -330 620 0 1 {name=l193 lab=vcmsw}
+C {lab_pin.sym} -330 680 0 1 {name=l194 lab=vrefn}
+C {lab_pin.sym} -370 650 0 0 {name=l195 lab=en}
+C {lab_pin.sym} -330 650 0 1 {name=l196 lab=vss}
+T {opens the divider asleep; at the vrefn end, where en - vrefn still gives 1 V of drive at 1.62 V, lvt and wide for 0.1 kohm at ss_cold; its gate 0.6 V below its source keeps it off} -290 640 0 0 0.2 0.2 {}

@@ -42,17 +42,4 @@ xrn      sump outn rst rstb vdd vss sdm_tg
 xota     sump sumn outp outn cmfb vbref ibn ibp vdd vss sdm_ota1
 xcmfb    outp outn cmfb vcm vbref ph1 ph1b ph2 ph2b rst rstb vdd vss sdm_cmfb
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-* Met1/met2 at 0.1 fF/um: summing nodes 40 um, outputs 100 um, cmfb 30 um,
-* resonator plates 20 um. They go once int1 is extracted.
-cwsump   sump vss 4f
-cwsumn   sumn vss 4f
-cwoutp   outp vss 10f
-cwoutn   outn vss 10f
-cwcmfb   cmfb vss 3f
-cwtgp    tgp  vss 2f
-cwtgn    tgn  vss 2f
-
 .ends sdm_int1

@@ -23,7 +23,8 @@ xota     sump sumn outp outn cmfb vbref ibn ibp vdd vss sdm_ota2
 xcmfb    outp outn cmfb vcm vbref ph1 ph1b ph2 ph2b rst rstb vdd vss sdm_cmfb
 
 * estimated wire loads, met1/met2 at 0.1 fF/um: summing nodes 40 um,
-* outputs 100 um, cmfb 30 um
+* outputs 100 um, cmfb 30 um; the sampler's plates carry none, since the
+* sampler is drawn inside the first integrator and shares its netlist
 cwsump   sump vss 4f
 cwsumn   sumn vss 4f
 cwoutp   outp vss 10f

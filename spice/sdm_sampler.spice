@@ -24,10 +24,4 @@ xs3n     bsn inn   ph1d ph1db vdd vss sdm_tg
 xs4n     bsn vrefn dacp dacpb vdd vss sdm_tg
 xs5n     bsn vrefp dacn dacnb vdd vss sdm_tg
 
-* estimated wire loads, met1 at 0.1 fF/um: top plates 30 um, bottom plates 60 um
-cwtsp    tsp vss 3f
-cwtsn    tsn vss 3f
-cwbsp    bsp vss 6f
-cwbsn    bsn vss 6f
-
 .ends sdm_sampler

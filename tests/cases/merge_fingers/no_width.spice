@@ -1,0 +1,4 @@
+* a MOS device without its width
+.subckt cell d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.4 ps=2 l=1
+.ends

@@ -68,6 +68,12 @@ with its cause and the fix that was kept.
 4. **Comparator offset sigma of 4.7 mV.** A 4/0.5 um pair with a
    minimum-size latch. The pair is now 6/0.5 um and the latch devices
    0.3 um long, for 3.1 mV.
+5. **Offset bench read the first decision.** At the fast-process
+   crossings (ff at 85 C) the first decisions after the operating point
+   came out high whatever the input, so the upward trip read -30 mV in some
+   mismatch samples and the three-sigma offset -33 mV. The comparator was
+   not at fault. The bench now looks for the upward trip after 0.5 us,
+   where the input is -27.5 mV.
 
 ## 4 Sequencer
 
@@ -124,4 +130,12 @@ with its cause and the fix that was kept.
    run on transistors. The comparison of views now checks the period too,
    and the deck uses trtol = 2, which matched at every corner, mode and
    input (make density-compare, README section 3).
+
+## 6 Layout
+
+1. **OTA pins short of the cell edge.** The OTA script labelled each
+   port on the shape that it declared to the top cell, but painted metal
+   only at the inner pad, so the top cell's stubs ended on empty space and
+   the first LVS of sdm_int1 found eight open pins. The pin procedure now
+   paints the declared shape.
 

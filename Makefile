@@ -128,7 +128,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff mode-change density-kit density-compare crossings
+.PHONY: run test signoff mode-change density-kit density-compare density-settings crossings
 
 run: all
 	signoff sim signoff/sdm.toml density --corner tt --samples 0 --at mode=0 --at vin=0.5
@@ -173,6 +173,33 @@ density-compare: all
 	$(call density_sim,density-cosim,$(COMPARE))
 	$(PYTHON) scripts/compare_density.py build/signoff/density-kit.log \
 	  build/signoff/density-cosim.log
+
+# density-settings: the 256-cycle runs as the sign-off makes them in this
+# tree, against the same runs from the sources of commit REF (default HEAD,
+# so run it before committing new settings), built in build/ref: every
+# corner, mode and input, then the mismatch samples at tt, whose figures
+# scripts/sample_lines.py reads from their run folders. A sample's runs are
+# judged as the grid's. Logs: build/signoff/density-ref-all.log and
+# density-new-all.log.
+REF     ?= HEAD
+SAMPLES := --corner tt --at mode=0
+
+density-settings: all
+	rm -rf build/ref && mkdir -p build/ref build/signoff
+	git archive $(REF) | tar -x -C build/ref
+	$(MAKE) -C build/ref all
+	cd build/ref && signoff sim signoff/sdm.toml density -j $(JOBS) $(COMPARE) \
+	  --out build/signoff/density > ../signoff/density-ref.log 2>&1
+	cd build/ref && signoff sim signoff/sdm.toml density -j $(JOBS) $(SAMPLES) \
+	  --out build/signoff/density-samples > ../signoff/density-ref-samples.log 2>&1
+	$(call density_sim,density-new,$(COMPARE))
+	$(call density_sim,density-new-samples,$(SAMPLES))
+	{ cat build/signoff/density-ref.log; $(PYTHON) scripts/sample_lines.py \
+	  build/ref/build/signoff/density-samples/spec/density; } > build/signoff/density-ref-all.log
+	{ cat build/signoff/density-new.log; $(PYTHON) scripts/sample_lines.py \
+	  build/signoff/density-new-samples/spec/density; } > build/signoff/density-new-all.log
+	$(PYTHON) scripts/compare_density.py build/signoff/density-ref-all.log \
+	  build/signoff/density-new-all.log
 
 # crossings: each block's shortest bench at the crossings of the
 # specification's ranges, from crossings/sdm_crossings.toml, which CI does

@@ -13,8 +13,9 @@ only the requirements and the plan, and again later from the plan and the
 specification alone. The table lists each failing case that held for the
 plan, its severity, the fix, and the test or run that covers it. The last
 column says whether that test has run on the circuit, in the run of
-.ci/run on commit e9fb029 unless it names another run. Every run so far is
-of the schematic.
+.ci/run on commit e9fb029 unless it names another run. Runs up to that
+commit are of the schematic; from commit b2a7fd1 on, every deck simulates
+the extracted first integrator.
 
 .. list-table::
    :header-rows: 1
@@ -168,14 +169,75 @@ of the schematic.
        them, gave the same verdicts (README section 3).
    * - The vcm divider draws 16 uA from the references in power-down.
      - degrades sleep current
-     - NMOS series switch at the vrefn end, opened while en is low.
-     - A project row on the references' current in power-down.
-     - Not built yet (vref_powerdown in signoff/pending).
+     - NMOS series switch at the vrefn end, opened while en is low
+       (nfet_01v8_lvt, W = 10 um, L = 0.15 um). Asleep its gate sits 0.6 V
+       below its source.
+     - reference_powerdown row (at most 0.1 uA at ff_hot, both modes) and
+       vcm_wakeup row (vcm within 30 mV of the references' mid-point when
+       the reset ends, every corner, both modes). The wakeup deck prints
+       the references' current in operation.
+     - Run on commit b2a7fd1: 0.00055 uA at most from either reference
+       asleep (ff_hot), and vcm within 18.1 mV of the mid-point at the end
+       of the reset (ff_hot, 2.5 MS/s), on the extracted first integrator.
    * - The settling figure (0.0016 %) sits near the solver's resolution,
        so the bench has not been shown to see a real settling error.
      - could hide a settling miss
      - None in the plan.
-     - A planted circuit fault (a tail device a tenth of its width) must
-       fail the settling row.
-     - Not built yet (fault_circuit in signoff/pending).
+     - Planted fault ota1_tail_width: the first OTA's tail entered as
+       W = 6 um for 24 um, in the schematic and the layout alike, so that
+       LVS still matches. It must fail the settling row.
+     - Run on commit b2a7fd1: the fault gave settling errors of 40 % to
+       2108 % over the four corners (limit 0.1 %), so it is caught.
+   * - Drawing: the OTA's port shapes were declared to the top cell but
+       painted only at their inner pads, so eight pins of sdm_int1 were
+       open.
+     - blocks LVS
+     - The OTA script paints each declared port shape.
+     - LVS of sdm_int1 in signoff/int1.toml, and the planted layout fault
+       int1_output_via (the via stack from the OTA's outp to the
+       integrating capacitors left out), which LVS must catch.
+     - Run on commit b2a7fd1: LVS matches, the fault is caught.
+   * - Drawing: Magic extracts about 5 % of every MIM capacitor again as
+       plate-to-plate wiring (about 50 fF on each 1 pF unit, 5 fF on each
+       100 fF CMFB capacitor).
+     - moves the loop coefficients if units differ
+     - None. Every unit of the array and every CMFB capacitor gets the same
+       share, so Cs/Ci and the CMFB's ratio keep.
+     - int1_charge_gain row (Cs/Ci on the extracted layout, 0.49 to 0.51)
+       in signoff/int1.toml, and every whole-modulator row.
+     - Run on commit b2a7fd1: 0.4937 to 0.4956 over tt, ss_cold and
+       ff_hot.
+   * - Drawing: the extracted first integrator holds each finger and dummy
+       as a device of its own, 144 transistors against 85, and a 256-cycle
+       run at tt took 274 s against 242 s with the fingers joined (one pair
+       of runs), past the 4 core-minutes of the budget.
+     - blocks the CI budget
+     - make extract joins the fingers of each device into one device with
+       nf fingers and drops the dummies (scripts/merge_fingers.py). The
+       sign-off checks that this netlist matches the schematic.
+     - Tests of the merge in the project's tests; signoff's match of the
+       joined netlist; the core-minutes that .ci/run prints.
+     - Run on commit b2a7fd1: LVS of the joined netlist matches. .ci/run's
+       simulations took 159 core-minutes and the longest 256-cycle run
+       5.0 minutes, on a machine where the unchanged sequencer bench took
+       35 % longer than in the run on commit e9fb029 (next row).
+   * - CI budget: in the .ci/run on commit b2a7fd1 the 256-cycle runs took
+       up to 5.0 core-minutes and the simulations 159, against 4 and 140.
+     - blocks the CI budget
+     - Tried: the co-simulated density deck at reltol = 5e-3 (45 % fewer
+       iterations) and at 3e-3 (a quarter fewer). Neither is kept (design
+       failures, section 5), so the deck stays at reltol = 2e-3.
+     - make density-settings: every corner, mode and input against the
+       runs at reltol = 2e-3, which a setting must match.
+     - Run: 5e-3 lost ph2 pulses at tt in 2.5 MS/s mode; 3e-3 agreed in 15
+       of 16 runs and gave two more ones at ss_hot, 5 MS/s, +0.5 FS. The
+       budget stays unmet, listed in signoff/pending with its figures.
+   * - Crossings: at the fast-process crossings the comparator offset bench
+       read the first decision after the operating point as a trip, and gave
+       -33 mV three sigma.
+     - false fail of a bench
+     - The upward trip is taken after 0.5 us.
+     - comp_offset row in CI; make crossings.
+     - Run: -11.3 mV three sigma at worst over the crossings (README
+       section 5).
 

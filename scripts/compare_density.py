@@ -3,7 +3,9 @@
 # compare_density.py          density runs of two sequencer views compared
 # =============================================================================
 """compare_density.py REFERENCE.log CANDIDATE.log: pairs the density runs of two
-logs of signoff sim and exits 0 only if every pair agrees."""
+logs of signoff sim and exits 0 only if every pair agrees. Every corner, mode
+and input of the grid must be in both logs; a mismatch sample in either log
+must be in both."""
 import dataclasses
 import math
 import re
@@ -23,7 +25,7 @@ CLOCK_NS    = 200.0
 ONES        = 1
 DENSITY_PCT = 2.0
 
-RUN    = re.compile(r"density (\S+) mode=(\S+) vin=(\S+):\s*(.*)")
+RUN    = re.compile(r"density (\S+) mode=(\S+) vin=(\S+?)(?: sample=(\d+))?:\s*(.*)")
 FIGURE = re.compile(r"(\w+)=(\S+)")
 
 
@@ -32,23 +34,25 @@ class BadLog(Exception):
 
 
 def label(key):
-    corner, mode, vin = key
-    return f"{corner} mode {mode:g} vin {vin:+g}"
+    corner, mode, vin, sample = key
+    text = f"{corner} mode {mode:g} vin {vin:+g}"
+    return f"{text} sample {sample}" if sample else text
 
 
 def grid():
-    return [(corner, mode, vin) for corner in CORNERS for mode in MODES for vin in INPUTS]
+    """The nominal runs (sample 0) that both logs must hold."""
+    return [(corner, mode, vin, 0) for corner in CORNERS for mode in MODES for vin in INPUTS]
 
 
 # -----------------------------------------------------------------------------
 # Log reading
 # -----------------------------------------------------------------------------
-def run_key(path, number, corner, mode, vin):
+def run_key(path, number, corner, mode, vin, sample):
     where = f"{path}:{number}"
     if corner not in CORNERS:
         raise BadLog(f"{where}: unknown corner {corner}, not one of {', '.join(CORNERS)}")
     try:
-        key = (corner, float(mode), float(vin))
+        key = (corner, float(mode), float(vin), int(sample or 0))
     except ValueError:
         raise BadLog(f"{where}: mode={mode} vin={vin} is not a pair of numbers") from None
     if key[1] not in MODES or key[2] not in INPUTS:
@@ -100,8 +104,8 @@ def read_log(path):
         match = RUN.fullmatch(line.rstrip())
         if not match:
             raise BadLog(f"{path}:{number}: unparsable run line: {line[:160]}")
-        corner, mode, vin, body = match.groups()
-        key = run_key(path, number, corner, mode, vin)
+        corner, mode, vin, sample, body = match.groups()
+        key = run_key(path, number, corner, mode, vin, sample)
         if key in runs:
             raise BadLog(f"{path}:{number}: {label(key)} appears twice, first on line {lines[key]}")
         runs[key] = run_figures(f"{path}:{number}: {label(key)}", body)
@@ -177,10 +181,16 @@ def compare(reference_path, candidate_path):
             absent.append(f"{label(key)} is in {reference_path} but not in {candidate_path}")
         elif key not in reference:
             absent.append(f"{label(key)} is in {candidate_path} but not in {reference_path}")
+    samples = sorted(key for key in set(reference) | set(candidate) if key[3])
+    for key in samples:
+        if key not in candidate:
+            absent.append(f"{label(key)} is in {reference_path} but not in {candidate_path}")
+        elif key not in reference:
+            absent.append(f"{label(key)} is in {candidate_path} but not in {reference_path}")
     if absent:
         raise BadLog("; ".join(absent))
 
-    return [compare_run(key, reference[key], candidate[key]) for key in grid()]
+    return [compare_run(key, reference[key], candidate[key]) for key in grid() + samples]
 
 
 def largest_edge(pairs):
@@ -205,8 +215,8 @@ def report(pairs, reference_path, candidate_path):
              "| " + " | ".join(HEADER) + " |",
              "|---" * len(HEADER) + "|"]
     for pair in pairs:
-        corner, mode, vin = pair.key
-        cells = [corner, f"{mode:g}", f"{vin:+g}",
+        corner, mode, vin, sample = pair.key
+        cells = [f"{corner} sample {sample}" if sample else corner, f"{mode:g}", f"{vin:+g}",
                  f"{pair.clk_en_ns:+.2f}", f"{pair.rst_ns:+.2f}", f"{pair.valid_ns:+.1f}",
                  f"{pair.period_ns:+.3f}",
                  f"{pair.ones[0]}", f"{pair.ones[1]}", f"{pair.errors[0]:g}", f"{pair.errors[1]:g}",

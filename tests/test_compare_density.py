@@ -86,7 +86,7 @@ def test_agreeing_views_give_known_differences():
 def test_edge_exactly_on_the_limit_agrees():
     reference = {"clk_en_ns": 255.04, "rst_ns": 2651.1, "valid_us": 3.251, "ones": 192,
                  "period_error_ns": 0.002, "density_error_pct": 0}
-    key = ("tt", 0.0, 0.5)
+    key = ("tt", 0.0, 0.5, 0)
     on_limit = compare_density.compare_run(key, reference, dict(reference, clk_en_ns=256.04))
     past_limit = compare_density.compare_run(key, reference, dict(reference, clk_en_ns=256.05))
     assert (on_limit.clk_en_ns, on_limit.misses) == (1.0, [])
@@ -111,10 +111,10 @@ def test_lost_phase_fails():
 def test_period_on_either_side_of_the_limit(period, misses):
     reference = {"clk_en_ns": 250.7, "rst_ns": 2651.1, "valid_us": 3.251, "ones": 192,
                  "period_error_ns": 0.0, "density_error_pct": 0}
-    pair = compare_density.compare_run(("ff_hot", 1.0, 0.5), reference,
+    pair = compare_density.compare_run(("ff_hot", 1.0, 0.5, 0), reference,
                                        dict(reference, period_error_ns=period))
     assert (pair.period_ns, pair.misses) == (period, misses)
-    swapped = compare_density.compare_run(("ff_hot", 1.0, 0.5),
+    swapped = compare_density.compare_run(("ff_hot", 1.0, 0.5, 0),
                                           dict(reference, period_error_ns=period), reference)
     assert (swapped.period_ns, swapped.misses) == (-period, misses)
 
@@ -221,6 +221,9 @@ def test_largest_edge_difference(case, swapped, clock, reset, worst):
     ("empty.log", "cosim_agree.log", r"empty\.log: the log is empty$"),
     ("kit.log", "cosim_no_runs.log", r"cosim_no_runs\.log: no density run lines$"),
     ("kit.log", "absent.log", r"absent\.log: cannot be read \(No such file or directory\)$"),
+    ("kit_sample5.log", "cosim_agree.log",
+     r"^compare_density: tt mode 0 vin -0\.5 sample 5 is in \S*kit_sample5\.log but not in"
+     r" \S*cosim_agree\.log; tt mode 0 vin \+0\.5 sample 5 is in"),
 ])
 def test_unusable_input_fails(reference, candidate, message):
     result = run(CASES / reference, CASES / candidate)
@@ -229,6 +232,30 @@ def test_unusable_input_fails(reference, candidate, message):
     lines = result.stderr.splitlines()
     assert len(lines) == 1 and lines[0].startswith("compare_density: "), result.stderr
     assert re.search(message, lines[0]), lines[0]
+
+
+# -----------------------------------------------------------------------------
+# Mismatch samples
+# -----------------------------------------------------------------------------
+def test_samples_are_paired_after_the_grid():
+    result = run(CASES / "kit_sample5.log", CASES / "cosim_sample5_agree.log")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    rows = table(result.stdout)
+    assert list(rows) == ORDER + [("tt sample 5", "0", "-0.5"), ("tt sample 5", "0", "+0.5")]
+    assert rows[("tt sample 5", "0", "+0.5")]["Reference ones"] == "191"
+    assert rows[("tt sample 5", "0", "+0.5")]["Candidate ones"] == "192"
+    assert rows[("tt sample 5", "0", "-0.5")]["Clock enable (ns)"] == "+0.24"
+    assert summary(result.stdout)[:2] == (18, 18)
+
+
+def test_sample_two_ones_apart_fails():
+    result = run(CASES / "kit_sample5.log", CASES / "cosim_sample5_ones_2.log")
+    assert result.returncode == 1, result.stdout + result.stderr
+
+    rows = table(result.stdout)
+    only_row_fails(rows, ("tt sample 5", "0", "+0.5"), "no: ones")
+    assert summary(result.stdout)[:2] == (17, 18)
 
 
 def test_usage_without_two_logs_fails():

@@ -131,6 +131,21 @@ with its cause and the fix that was kept.
    and the deck uses trtol = 2, which matched at every corner, mode and
    input (make density-compare, README section 3).
 
+10. **reltol = 5e-3 lost phases.** To bring the 256-cycle runs back under
+    4 core-minutes after the first integrator was extracted, the
+    co-simulated density deck was tried at reltol = 5e-3, which takes 45 %
+    fewer iterations than 2e-3. At tt in 2.5 MS/s mode, at both inputs,
+    the 257th ph2 pulse after dvalid never came within the run, so ph2
+    pulses had been lost, and the run gave no density. The setting was
+    dropped. The runs were made by the signoff sim command of make
+    density-settings.
+11. **reltol = 3e-3 moved a count by two.** The next try, reltol = 3e-3,
+    takes a quarter fewer iterations than 2e-3 and kept every phase, but
+    at ss_hot in 5 MS/s mode at +0.5 FS it gave 192 ones against 190 at
+    2e-3, one more than the comparison allows (15 of the 16 runs agreed,
+    with edges within 0.13 ns). The deck stays at 2e-3, and the CI budget
+    is listed as unmet in signoff/pending (README section 7).
+
 ## 6 Layout
 
 1. **OTA pins short of the cell edge.** The OTA script labelled each

@@ -73,8 +73,8 @@ schematic and estimated wire loads. The extracted column is the run on
 commit b2a7fd1, where every whole-modulator deck simulates the first
 integrator as Magic extracted it from its layout (capacitance only, with
 the fingers of each device joined, section 4) and every other block from
-its schematic. The sources of the later commits run the same decks. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+its schematic; the `.ci/run` on commit 22e0f05, which runs the same decks,
+gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). In the 256-cycle density
 runs the sequencer's logic was co-simulated in Icarus (section 3), with its
 output drivers on transistors; every other figure has every cell on
@@ -293,10 +293,12 @@ sign-off holds at one corner only is printed but not judged there.
 | wakeup | loop's mean output against +0.5 FS | at most 20 %FS | 3.33 %FS | | met |
 
 The one miss is a single ph1 period 0.155 ns long of 200 ns at
-ss_cold_fastrc; the clock source is ideal, and 0.15 ns of edge jitter is
-worth about 60 uV on a full-scale 100 kHz input. Its cause, a
-data-dependent edge or the solver's step, is not found yet, and it stands
-in signoff/pending as crossing_clk_period. vcm at the end of the reset was
+ss_cold_fastrc. Its cause is the bench's 0.2 ns step, not the circuit:
+the same deck with 11 successive periods measured read them alternately
+long and short by up to 0.17 ns, and with a 0.02 ns step by 0.01 ns
+(a run by hand on the deck that signoff sim wrote, after the table's run).
+The finer step costs eight times the run, so the bench is not changed yet,
+and the miss stands in signoff/pending as crossing_clk_period. vcm at the end of the reset was
 read there as its distance from 0.9 V; the row in signoff/sdm.toml now
 takes it from the references' mid-point.
 
@@ -340,29 +342,42 @@ after it, from either mode. Its deck has since been changed to raise `en`
 
 ## 7 CI time
 
-The whole of `.ci/run` took 877 s (15 minutes) on 8 cores for commit
-e9fb029, and its simulations 113.8 core-minutes, which is about an hour on
-a 2-core machine. The table below gives each bench's share in that run,
-from `scripts/bench_minutes.py`.
+The table below gives each bench's core-minutes, from
+`scripts/bench_minutes.py`, in three runs of `.ci/run` on 8 cores: on
+commit e9fb029 (schematic first integrator), and on commits b2a7fd1 and
+22e0f05 (extracted first integrator, the same decks in both). The last
+column gives the longest single run of the last.
 
-| Bench | Runs | Core-minutes | Longest run (min) |
-|---|---|---|---|
-| density | 20 | 65.3 | 4.0 |
-| wakeup | 8 | 16.4 | 2.3 |
-| sequencer | 8 | 6.3 | 0.8 |
-| rewake | 2 | 5.7 | 2.9 |
-| settling | 4 | 5.6 | 1.5 |
-| comp_offset | 20 | 5.4 | 0.3 |
-| clkgen | 8 | 3.3 | 0.4 |
-| clkgen_mode | 4 | 2.4 | 0.6 |
-| clkgen_off | 8 | 1.2 | 0.2 |
-| cmfb | 8 | 1.0 | 0.1 |
-| comp | 4 | 0.7 | 0.2 |
-| powerdown | 2 | 0.2 | 0.1 |
-| ota1, ota2, bias, bias_off | 32 | 0.3 | 0.0 |
-| all | 128 | 113.8 | |
+| Bench | Runs | e9fb029 | b2a7fd1 | 22e0f05 | Longest run, 22e0f05 (min) |
+|---|---|---|---|---|---|
+| density | 20 | 65.3 | 89.9 | 105.5 | 6.5 |
+| wakeup | 8 | 16.4 | 25.6 | 29.2 | 4.1 |
+| settling | 4 | 5.6 | 8.1 | 11.9 | 3.5 |
+| rewake | 2 | 5.7 | 10.0 | 9.1 | 4.6 |
+| sequencer | 8 | 6.3 | 8.5 | 8.7 | 1.2 |
+| comp_offset | 20 | 5.4 | 6.6 | 7.4 | 0.5 |
+| clkgen | 8 | 3.3 | 3.8 | 4.2 | 0.6 |
+| clkgen_mode | 4 | 2.4 | 2.5 | 2.9 | 0.8 |
+| clkgen_off | 8 | 1.2 | 1.3 | 1.4 | 0.3 |
+| cmfb | 8 | 1.0 | 1.1 | 1.2 | 0.2 |
+| comp | 4 | 0.7 | 0.9 | 0.9 | 0.3 |
+| powerdown | 2 | 0.2 | 0.2 | 0.3 | 0.1 |
+| ota1, ota2, bias, bias_off | 32 | 0.3 | 0.5 | 0.6 | 0.0 |
+| int1_gain (signoff/int1.toml) | 3 | | 0.3 | 0.3 | 0.1 |
+| all | 128, then 131 | 113.8 | 159.3 | 183.6 | |
 
-The budget is 4 core-minutes for each 256-cycle run and 200 core-minutes
-for `.ci/run` once the specification is complete. The model's 8
-agreement runs of 256 cycles, the model's block simulations, the
-sequencer's flow and the planted faults are still to come.
+The whole of `.ci/run` on commit 22e0f05 took 1580 s on 8 cores, and the
+shell's `time` gave 191 minutes of user and 1.4 of system time, the
+sign-off's DRC, LVS, extraction, planted faults and the project's tests
+included. That is over the budget of 4 core-minutes for each 256-cycle run
+and 140 for `.ci/run` at this stage, and it stands in signoff/pending as
+ci_budget. The benches that neither changed between e9fb029 and b2a7fd1
+nor include the integrator took 4 % to 35 % longer on b2a7fd1 (the
+sequencer's 35 %), and
+the same decks took 15 % longer on 22e0f05 than on b2a7fd1, so much of the
+rise comes from the machine; the extracted integrator itself, with its
+fingers joined, ran as fast as the schematic in one pair of runs at tt.
+Three ways to cut it were tried: the join of the extracted fingers (kept),
+and reltol = 5e-3 and 3e-3 in the co-simulated deck (dropped, section 3).
+The model's 8 agreement runs of 256 cycles, the model's block simulations,
+the sequencer's flow and the last planted faults are still to come.

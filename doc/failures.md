@@ -146,6 +146,14 @@ with its cause and the fix that was kept.
     with edges within 0.13 ns). The deck stays at 2e-3, and the CI budget
     is listed as unmet in signoff/pending (README section 7).
 
+12. **A period read past its bound at one crossing.** At ss, 1.62 V,
+    -40 C with fast passives the clock bench read one ph1 period as
+    200.155 ns against a bound of 0.1 ns. Successive periods of the same
+    run read alternately long and short by up to 0.17 ns, and by 0.01 ns
+    with a 0.02 ns step, so the bench's 0.2 ns step sets the figure there,
+    not the circuit. The finer step costs eight times the run; the miss is
+    listed in signoff/pending.
+
 ## 6 Layout
 
 1. **OTA pins short of the cell edge.** The OTA script labelled each

@@ -184,6 +184,11 @@ density-compare: all
 REF     ?= HEAD
 SAMPLES := --corner tt --at mode=0
 
+# density_all SIDE, FOLDER: the grid's log of SIDE with the run lines of the
+# samples under FOLDER, into build/signoff/density-SIDE-all.log
+density_all = { cat build/signoff/density-$(1).log; $(PYTHON) scripts/sample_lines.py $(2); } \
+  > build/signoff/density-$(1)-all.log
+
 density-settings: all
 	rm -rf build/ref && mkdir -p build/ref build/signoff
 	git archive $(REF) | tar -x -C build/ref
@@ -194,10 +199,8 @@ density-settings: all
 	  --out build/signoff/density-samples > ../signoff/density-ref-samples.log 2>&1
 	$(call density_sim,density-new,$(COMPARE))
 	$(call density_sim,density-new-samples,$(SAMPLES))
-	{ cat build/signoff/density-ref.log; $(PYTHON) scripts/sample_lines.py \
-	  build/ref/build/signoff/density-samples/spec/density; } > build/signoff/density-ref-all.log
-	{ cat build/signoff/density-new.log; $(PYTHON) scripts/sample_lines.py \
-	  build/signoff/density-new-samples/spec/density; } > build/signoff/density-new-all.log
+	$(call density_all,ref,build/ref/build/signoff/density-samples/spec/density)
+	$(call density_all,new,build/signoff/density-new-samples/spec/density)
 	$(PYTHON) scripts/compare_density.py build/signoff/density-ref-all.log \
 	  build/signoff/density-new-all.log
 

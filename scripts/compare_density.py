@@ -173,24 +173,21 @@ def compare(reference_path, candidate_path):
 
     # A combination missing from both logs is a gap in the set, so it fails
     # like one missing from a single log.
+    # A mismatch sample is paired only where either log holds it, so it can
+    # be in neither log only as a grid run.
+    keys = grid() + sorted(key for key in set(reference) | set(candidate) if key[3])
     absent = []
-    for key in grid():
+    for key in keys:
         if key not in reference and key not in candidate:
             absent.append(f"{label(key)} is in neither log")
         elif key not in candidate:
             absent.append(f"{label(key)} is in {reference_path} but not in {candidate_path}")
         elif key not in reference:
             absent.append(f"{label(key)} is in {candidate_path} but not in {reference_path}")
-    samples = sorted(key for key in set(reference) | set(candidate) if key[3])
-    for key in samples:
-        if key not in candidate:
-            absent.append(f"{label(key)} is in {reference_path} but not in {candidate_path}")
-        elif key not in reference:
-            absent.append(f"{label(key)} is in {candidate_path} but not in {reference_path}")
     if absent:
         raise BadLog("; ".join(absent))
 
-    return [compare_run(key, reference[key], candidate[key]) for key in grid() + samples]
+    return [compare_run(key, reference[key], candidate[key]) for key in keys]
 
 
 def largest_edge(pairs):

@@ -12,7 +12,8 @@ import pathlib
 import re
 import sys
 
-FIGURES = ("clk_en_ns", "rst_ns", "valid_us", "ones", "period_error_ns", "density_error_pct")
+from compare_density import FIGURES
+
 NAME    = re.compile(r"(\w+?)_mode_(\S+?)_vin_(\S+?)_sample_(\d+)")
 VALUE   = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 

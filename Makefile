@@ -11,9 +11,9 @@ PYTHON   ?= python3
 
 export TMPDIR := /tmp
 
-.PHONY: all cells seq cosim layout extract plots clean
+.PHONY: all cells seq cosim model layout extract plots clean
 
-all: cells seq cosim layout extract
+all: cells seq cosim model layout extract
 
 # -----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -75,6 +75,20 @@ build/seq/sdm_cosim.spice: spice/sdm.spice
 	@test "$$(grep -c ' sdm_seq_cosim$$' $@)" = 1 || { echo "$@: no single sequencer"; rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Real-number model
+# -----------------------------------------------------------------------------
+# The benches compile the model into their own run folders; this build only
+# checks that it compiles.
+
+MODEL_SOURCES := model/sdm_model.sv model/sdm_model_run.sv
+
+model: build/model/sdm_model_run.vvp
+
+build/model/sdm_model_run.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
+
+# -----------------------------------------------------------------------------
 # Layout of the first integrator
 # -----------------------------------------------------------------------------
 # Each script under layout/ draws one cell in Magic, run from build/layout so
@@ -109,12 +123,52 @@ build/extracted/sdm_int1_merged.spice: build/layout/sdm_int1.gds scripts/merge_f
 	signoff extract signoff/int1.toml sdm_int1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/sdm_int1.spice $@
 
-# The datasheet's picture of the layout, committed; make plots renews it.
-plots: doc/sdm_int1_layout.png
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+# Committed; make plots renews them. The model's curves come from its block
+# simulations at SWEEP_CORNER, the wake-up from the wakeup deck at tt.
+
+SWEEP_CORNER ?= ss_cold
+SWEEP_RUN    := build/signoff/model-sweeps/spec/model/$(SWEEP_CORNER)
+PLOTS        := doc/sdm_int1_layout.png doc/sdm_wakeup.png doc/sdm_spectrum.png \
+                doc/sdm_sndr_level.png
+
+plots: $(PLOTS)
 
 doc/sdm_int1_layout.png: build/layout/sdm_int1.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+doc/sdm_wakeup.png: scripts/plot_wakeup.py | all
+	signoff sim signoff/sdm.toml wakeup --corner tt --at mode=0 --out build/signoff/plot-wakeup
+	$(PYTHON) scripts/plot_wakeup.py build/signoff/plot-wakeup/spec/wakeup/tt_mode_0.0/wakeup.txt $@ \
+	  --title "whole modulator waking at tt, 5 MS/s, +0.5 FS (schematic, extracted int1)"
+
+doc/sdm_spectrum.png doc/sdm_sndr_level.png &: scripts/model_sweeps.py | all
+	$(MAKE) model-sweeps
+
+# model-sweeps: SNDR against input level in both modes, the spectra at
+# -6 dBFS and the 256-cycle density over 40 window starts, from the model
+# with the block parameters and offsets measured at SWEEP_CORNER.
+model-sweeps: all
+	signoff sim signoff/sdm.toml model --corner $(SWEEP_CORNER) --out build/signoff/model-sweeps
+	$(PYTHON) scripts/model_sweeps.py $(SWEEP_RUN) --out build/model-sweeps \
+	  --label "$(SWEEP_CORNER)" --levels-png doc/sdm_sndr_level.png \
+	  --spectrum-png doc/sdm_spectrum.png | tee build/model-sweeps.log
+
+# model-ideal: the ideal loop on five tone bins, without and with the resonator
+model-ideal: model
+	$(PYTHON) scripts/run_model.py --build build/model ideal --g 0
+	$(PYTHON) scripts/run_model.py --build build/model ideal --g 0.01
+
+# -----------------------------------------------------------------------------
+# Sequencer through the kit's OpenROAD flow
+# -----------------------------------------------------------------------------
+# The sign-off's seq_flow bench does the same in its run folder.
+
+flow:
+	sh flow/seq_flow.sh build/flow
 
 clean:
 	rm -rf build
@@ -128,7 +182,8 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff mode-change density-kit density-compare density-settings crossings
+.PHONY: run test signoff mode-change density-kit density-compare density-settings crossings \
+        model-sweeps model-ideal flow
 
 run: all
 	signoff sim signoff/sdm.toml density --corner tt --samples 0 --at mode=0 --at vin=0.5

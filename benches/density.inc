@@ -36,6 +36,10 @@ let valid_us  = (tvalid - ten)*1e6
 meas tran twin when v(xdut.ph2)=$&half rise=1 td=$&tvalid
 meas tran tlast when v(xdut.ph2)=$&half rise=257 td=$&tvalid
 let period_error_ns = ((tlast - twin)/256 - 200e-9*(1 + mode))*1e9
+* decisions taken between the reset's release and the window, which the
+* model's agreement bench skips
+meas tran tdecide when v(xdut.ph1)=$&half rise=1 td=$&trst
+let skip = floor((twin - tdecide)/(200e-9*(1 + mode))) + 1
 
 * count of ones
 meas tran dmean avg v(dout) from=$&twin to=$&tlast
@@ -47,6 +51,7 @@ echo "clk_en_ns = $&clk_en_ns"
 echo "rst_ns = $&rst_ns"
 echo "valid_us = $&valid_us"
 echo "ones = $&ones"
+echo "skip = $&skip"
 echo "density = $&density"
 echo "period_error_ns = $&period_error_ns"
 echo "density_error_pct = $&error"

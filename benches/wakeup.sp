@@ -79,5 +79,12 @@ let ones  = floor(dmean/v(vdd)[0]*30 + 0.5)
 let dout_error_pct = abs(2*ones/30 - 1 - vin)*100
 echo "rate_error_pct = $&rate_error_pct"
 echo "dout_error_pct = $&dout_error_pct"
+
+* waveforms for the datasheet's wake-up plot
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(en) v(xdut.rst) v(dvalid) v(dout) v(xdut.vcm) x1 x2 cm1 cm2 itotal
 .endc
 .end

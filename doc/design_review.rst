@@ -33,7 +33,9 @@ the extracted first integrator.
        53.2 dB ideal.
      - Model prints the ideal loop with g = 0 and g = 0.01 beside each
        corner, and a unit test holds it.
-     - Resonator built in int1; model not built yet.
+     - Run. tests/test_model.py holds the ideal loop's mean over five tone
+       bins: 49.6 dB without the resonator and 53.2 dB with it. The model
+       bench prints both on its own tone beside each corner's figure.
    * - The first OTA must deliver (Ci + CL) times the step (0.54 pC per
        side), and the integration window shrinks to about 85 ns at ss_cold.
        The starved mirror node can cut off an output while slewing.
@@ -66,9 +68,12 @@ the extracted first integrator.
      - blocks density with mismatch
      - Input pair of 60 um2 per device (one sigma about 1 mV), gain target
        50 dB, dvalid a fixed count after reset.
-     - density_mismatch row (5 samples at tt); the 40-start model run waits
-       for the model.
-     - Mismatch rows run; the model run is not built yet.
+     - density_mismatch row (5 samples at tt); make model-sweeps runs the
+       model's density over 40 window starts with the offsets measured by
+       the model bench.
+     - Run. The measured offset is three times its target (last rows);
+       make model-sweeps gives the windows that fail with it (README,
+       section 5).
    * - A delayed phase overlaps the next early phase and lets signal-
        dependent charge into int1.
      - degrades linearity
@@ -107,8 +112,11 @@ the extracted first integrator.
      - The model will take each integrator's gain and output limits across
        its swing at every corner, and the tone will sit below a third of the
        band so that its third harmonic counts.
-     - Listed as open (amplifier_range) until the model exists.
-     - Not built yet.
+     - The model bench sweeps each OTA in its feedback network across its
+       swing at every corner, and the model interpolates the gain and clips
+       at the limit. The tone sits on bin 261 of 65,536, below a third of
+       the band.
+     - Run in the .ci/run on commit @CI@.
    * - dvalid can stay high through sleep into the next wake-up if the state
        registers take a synchronous reset, since the clock stops with en.
      - degrades the dvalid contract
@@ -240,4 +248,38 @@ the extracted first integrator.
      - comp_offset row in CI; make crossings.
      - Run: -11.3 mV three sigma at worst over the crossings (README
        section 5).
-
+   * - Model: the second integrator leaves 3.8 % of its largest step (a
+       0.78 V step of x2) at tt and 21.5 % at ss_cold, 5 MS/s, because x2
+       first swings about 1 V the wrong way and then slews.
+     - degrades; the loop is insensitive to the second integrator's gain
+     - None yet. The model applies the figure as a loss of charge gain on
+       every step, which is pessimistic for the smaller steps.
+     - sndr_5m and sndr_2m5 rows from the model at every corner.
+     - Run in the .ci/run on commit @CI@.
+   * - Model: OTA1's offset sigma is 2.6 to 2.9 mV over 20 seeded draws
+       (4.5 mV at ff_hot) against the plan's 1 mV, so |mean| + 3 sigma is
+       8.6 to 14.7 mV; the density budget leaves 3 mV.
+     - degrades the density row with mismatch
+     - None yet. The input pair keeps 60 um2 per device; the mirrors and
+       sinks add the rest.
+     - density_mismatch row (5 samples at tt); make model-sweeps over 40
+       window starts with the measured offset.
+     - Run. density_mismatch passes on its five samples; the 40-window
+       run is recorded in the README, section 5.
+   * - Model: OTA1's in-band noise from .noise is 89 uV at tt, 67.5 dB
+       below a -6 dBFS tone against the plan's 70 dB.
+     - degrades SNDR by a few tenths of a dB
+     - None yet. It is mostly flicker noise of the sinks and the input
+       pair.
+     - sndr_5m and sndr_2m5 rows, which include it as a labelled estimate.
+     - Run in the .ci/run on commit @CI@.
+   * - Flow: the stock flow's timing-driven placement removed the five kit
+       buf_4 output drivers that the analog is simulated behind; drivers
+       marked untouchable right after synthesis were then left unpowered
+       with a clean route reported.
+     - breaks the match between the laid-out and the simulated sequencer
+     - The flow script marks the drivers just before global placement,
+       after the power grid, and its final check fails a run in which a
+       driver is not a buf_4 or has a supply pin off VDD or VSS.
+     - seq_flow bench.
+     - Run in the .ci/run on commit @CI@.

@@ -30,6 +30,52 @@ module tb_sdm_seq;
         .rst(rst), .rstb(rstb), .dvalid(dvalid)
     );
 
+    // -------------------------------------------------------------------------
+    // Modulator model behind a stand-in for the clock generator
+    // -------------------------------------------------------------------------
+    // ph1 rises 20 ns after each gated clock edge in mode 0 and after every
+    // second one in mode 1, while clk_en is high.
+    logic sample_clk = 1'b0;
+    int   clock_count = 0;
+    logic model_dout, model_in_reset;
+    real  model_x1, model_x2;
+    real  model_input = 0.15;  // +0.25 FS
+    int   samples_released = 0;
+    int   valid_samples = 0, valid_toggles = 0;
+    logic last_dout;
+
+    always @(posedge clk) begin
+        if (clk_en === 1'b1 && (mode_q === 1'b0 || clock_count % 2 == 0)) begin
+            sample_clk <= #20 1'b1;
+            sample_clk <= #60 1'b0;
+        end
+        clock_count <= clk_en === 1'b1 ? clock_count + 1 : 0;
+    end
+
+    sdm_model model (
+        .clk(sample_clk), .rst(rst), .u(model_input), .dout(model_dout),
+        .in_reset(model_in_reset), .x1(model_x1), .x2(model_x2)
+    );
+
+    initial begin
+        string params;
+        if (!$value$plusargs("params=%s", params))
+            $fatal(1, "tb_sdm_seq: +params=FILE is required");
+        model.load(params, 1);
+    end
+
+    always @(posedge sample_clk) begin
+        #1;
+        samples_released = rst === 1'b0 ? samples_released + 1 : 0;
+        if (dvalid === 1'b1) begin
+            valid_samples++;
+            if (model_dout !== last_dout) valid_toggles++;
+        end
+        last_dout = model_dout;
+    end
+
+    always @(posedge rst) samples_released = 0;
+
     task automatic fail(input string what);
         failures++;
         $display("FAIL at %t ns: %s", $time, what);
@@ -37,10 +83,13 @@ module tb_sdm_seq;
 
     // Invariants, checked every 10 ns
     always #10 if (started) begin
-        if ((^{mode_q, clk_en, rst, rstb, dvalid}) === 1'bx) begin
+        if ((^{mode_q, clk_en, rst, rstb, dvalid, model_dout}) === 1'bx) begin
             unknown_outputs++;
-            $display("FAIL at %t ns: unknown output %b", $time, {mode_q, clk_en, rst, rstb, dvalid});
+            $display("FAIL at %t ns: unknown output %b", $time,
+                     {mode_q, clk_en, rst, rstb, dvalid, model_dout});
         end
+        if (dvalid === 1'b1 && model_in_reset !== 1'b0)
+            fail("dvalid high while the model's integrators are in reset");
         if (rstb !== ~rst) fail("rstb is not the complement of rst");
         if (!en && !en_late && (clk_en !== 1'b0 || rst !== 1'b1 || dvalid !== 1'b0))
             fail("outputs not forced while en is low");
@@ -54,6 +103,14 @@ module tb_sdm_seq;
     // The sequence state must not be clocked once dvalid is high
     always @(posedge dut.logic_core.gclk) if (started && dvalid && dut.logic_core.mode_change === 1'b0)
         fail("gated clock ran after dvalid");
+
+    // The loop must have left reset, and sampled, before dvalid rises
+    always @(posedge dvalid) begin
+        if (model_in_reset !== 1'b0)
+            fail("dvalid rose before the model's integrators left reset");
+        if (samples_released < 1)
+            fail($sformatf("dvalid rose after %0d samples out of reset", samples_released));
+    end
 
     `include "wake_checks.svh"
 
@@ -132,6 +189,10 @@ module tb_sdm_seq;
         check_wake("rerun after 10 ns en pulse", 1'b0);
 
         #1000;
+        $display("model: %0d samples with dvalid high, dout toggled %0d times",
+                 valid_samples, valid_toggles);
+        if (valid_samples < 20 || valid_toggles < valid_samples / 4)
+            fail("the model's loop did not run while dvalid was high");
         report();
     end
 

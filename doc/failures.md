@@ -162,3 +162,46 @@ with its cause and the fix that was kept.
    the first LVS of sdm_int1 found eight open pins. The pin procedure now
    paints the declared shape.
 
+
+## 7 Model and sequencer flow
+
+1. **The flow removed the kit output drivers.** The stock flow's
+   timing-driven placement removes buffers, and it took out the five
+   buf_4 drivers that the analog is simulated behind, then buffered the
+   ports with delay cells. The flow script now marks the drivers as
+   untouchable just before global placement, and its final check fails
+   a run in which a driver is not a buf_4.
+
+2. **Drivers marked too early were left unpowered.** Marked right after
+   synthesis, the drivers were skipped by the power-grid step, their
+   supply pins stayed open, and the flow still reported a clean route.
+   Marking them after the grid is built fixes it, and the final check
+   fails a run with a driver's supply pin off VDD or VSS.
+
+3. **The comparator stalled in the offset deck.** At ngspice's default
+   tolerances ten identical nominal comparators stalled up to 6 mV either
+   side of zero, and at ff_hot with a longer step one stopped deciding.
+   The model's offset deck runs Gear at reltol = 1e-4, which agreed with
+   reltol = 1e-5 runs within 0.3 mV.
+
+4. **The second integrator does not settle its largest step.** A 0.78 V
+   step of x2 (x1 = +0.96 V against the opposite DAC level) leaves 3.8 %
+   at tt and 21.5 % at ss_cold in 5 MS/s mode. When ph2d moves the bottom
+   plates, x2 first swings about 1 V the wrong way and then slews back at
+   about 10 mV/ns. The loop is insensitive to the second integrator's
+   gain, because the one-bit quantizer sees only the sign of x2, so the
+   model applies the figure as a loss of charge gain on every step, which
+   is pessimistic for the smaller steps. OTA2 is not changed yet.
+
+5. **The first integrator's offset is three times its target.** Twenty
+   seeded draws of OTA1 give a sigma of 2.6 to 2.9 mV (4.5 mV at ff_hot)
+   against the plan's 1 mV, so |mean| + 3 sigma is 8.6 to 14.7 mV. The
+   input pair holds its 60 um2 per device; the mirrors and sinks behind
+   it add the rest. The density_mismatch row still passes on its five
+   samples, and the model's 40-window run records the windows that fail
+   with the measured offset.
+
+6. **OTA1's noise is 2.5 dB over its budget.** The in-band noise of OTA1
+   from .noise is 89 uV at tt, 67.5 dB below a -6 dBFS tone against the
+   plan's 70 dB, mostly flicker noise of the sinks (M7) and the input
+   pair. The SNDR rows still pass with it.

@@ -129,7 +129,7 @@ build/extracted/sdm_int1_merged.spice: build/layout/sdm_int1.gds scripts/merge_f
 # Committed; make plots renews them. The model's curves come from its block
 # simulations at SWEEP_CORNER, the wake-up from the wakeup deck at tt.
 
-SWEEP_CORNER ?= ss_cold
+SWEEP_CORNER ?= ss_hot
 SWEEP_RUN    := build/signoff/model-sweeps/spec/model/$(SWEEP_CORNER)
 PLOTS        := doc/sdm_int1_layout.png doc/sdm_wakeup.png doc/sdm_spectrum.png \
                 doc/sdm_sndr_level.png

@@ -116,7 +116,7 @@ the extracted first integrator.
        swing at every corner, and the model interpolates the gain and clips
        at the limit. The tone sits on bin 261 of 65,536, below a third of
        the band.
-     - Run in the .ci/run on commit @CI@.
+     - Run in the .ci/run on commit 6ce502c.
    * - dvalid can stay high through sleep into the next wake-up if the state
        registers take a synchronous reset, since the clock stops with en.
      - degrades the dvalid contract
@@ -141,7 +141,7 @@ the extracted first integrator.
        4 core-minutes per long run and 200 for .ci/run.
      - .ci/run prints each bench's core-minutes, recorded in the README.
      - Run on commit e9fb029: 113.8 core-minutes in .ci/run, 2.9 to 4.0
-       for each 256-cycle run (README section 5).
+       for each 256-cycle run (README section 9).
    * - A raised trtol or a new view can lose a phase or move the wake-up
        cycle, and a comparison that forgives one count can hide the count
        that flips a verdict.
@@ -247,7 +247,7 @@ the extracted first integrator.
      - The upward trip is taken after 0.5 us.
      - comp_offset row in CI; make crossings.
      - Run: -11.3 mV three sigma at worst over the crossings (README
-       section 5).
+       section 7).
    * - Model: the second integrator leaves 3.8 % of its largest step (a
        0.78 V step of x2) at tt and 21.5 % at ss_cold, 5 MS/s, because x2
        first swings about 1 V the wrong way and then slews.
@@ -255,7 +255,7 @@ the extracted first integrator.
      - None yet. The model applies the figure as a loss of charge gain on
        every step, which is pessimistic for the smaller steps.
      - sndr_5m and sndr_2m5 rows from the model at every corner.
-     - Run in the .ci/run on commit @CI@.
+     - Run in the .ci/run on commit 6ce502c.
    * - Model: OTA1's offset sigma is 2.6 to 2.9 mV over 20 seeded draws
        (4.5 mV at ff_hot) against the plan's 1 mV, so |mean| + 3 sigma is
        8.6 to 14.7 mV; the density budget leaves 3 mV.
@@ -272,7 +272,7 @@ the extracted first integrator.
      - None yet. It is mostly flicker noise of the sinks and the input
        pair.
      - sndr_5m and sndr_2m5 rows, which include it as a labelled estimate.
-     - Run in the .ci/run on commit @CI@.
+     - Run in the .ci/run on commit 6ce502c.
    * - Flow: the stock flow's timing-driven placement removed the five kit
        buf_4 output drivers that the analog is simulated behind; drivers
        marked untouchable right after synthesis were then left unpowered
@@ -282,4 +282,21 @@ the extracted first integrator.
        after the power grid, and its final check fails a run in which a
        driver is not a buf_4 or has a supply pin off VDD or VSS.
      - seq_flow bench.
-     - Run in the .ci/run on commit @CI@.
+     - Run in the .ci/run on commit 6ce502c.
+   * - Model: a circuit slip must move the model's figures, or the model
+       is not shown to be fed by the circuit. OTA1's gain alone does not do
+       it: the loop keeps 51.7 dB with 20 dB of gain, and a dead OTA stops
+       the block simulations instead of failing a row.
+     - could hide a model that ignores the circuit
+     - None needed in the circuit.
+     - Planted fault int1_one_ci_unit: one integrating unit per side in the
+       schematic and the layout alike, so Cs/Ci from the netlist is 1. It
+       must fail the sndr_5m row.
+     - Run with signoff sim on the patched sources: 17.6 to 18.9 dB over
+       the four corners.
+   * - Logic: a register left out of the clear on en leaves dvalid unknown
+       from power-up and high through sleep.
+     - breaks the dvalid contract
+     - Every register of sdm_seq is cleared asynchronously by en.
+     - Planted fault seq_valid_clear against the seq_bench row.
+     - Run by hand on a patched copy: 55 failures and 5999 unknown outputs.

@@ -210,10 +210,9 @@ module sdm_model (
 
         prefix     = $sformatf("int%0d_", k);
         limit_v[k] = fetch_above({prefix, "limit_v"}, 0.0);
+        // An error of 1 or more leaves the integrator no charge gain, or a
+        // reversed one, as a slewing amplifier can; it is applied as it is.
         settle[k]  = fetch_at_least({prefix, "settle"}, 0.0);
-        if (settle[k] >= 1.0)
-            $fatal(1, "sdm_model: %s %ssettle = %g is not a fraction", file_path, prefix,
-                   settle[k]);
 
         count = fetch({prefix, "points"});
         if (count != $rtoi(count) || count < 1 || count > MAX_POINTS)

@@ -3,15 +3,21 @@
 # bench_minutes.py          core-minutes of each bench in a sign-off run
 # =============================================================================
 """bench_minutes.py SPEC_FOLDER: one line per bench of the runs under
-SPEC_FOLDER/BENCH/RUN, each run on one core from its deck to its log."""
+SPEC_FOLDER/BENCH/RUN, each run on one core from its deck or command to
+its log."""
 import pathlib
 import sys
 
 
 def run_seconds(run):
-    deck, log = run / "run.sp", run / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise ValueError(f"{run}: no run.sp or run.log")
+    """A deck's run lasts from run.sp to run.log, a command's from its
+    command line to its log."""
+    for deck, log in ((run / "run.sp", run / "run.log"),
+                      (run / "command.log.cmd", run / "command.log")):
+        if deck.is_file() and log.is_file():
+            break
+    else:
+        raise ValueError(f"{run}: no run.sp and run.log, or command.log.cmd and command.log")
     seconds = log.stat().st_mtime - deck.stat().st_mtime
     if seconds < 0:
         raise ValueError(f"{run}: log older than its deck")

@@ -13,26 +13,27 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CONFIGS = ("signoff/sdm.limits.toml", "signoff/sdm.toml")
-SOURCES = {"model": "model", "agreement": "model and extracted",
+SOURCES = {"model": "model (extracted int1)", "agreement": "model and extracted int1",
            "seq_bench": "RTL", "seq_flow": "routed netlist"}
+# benches whose decks hold the first integrator, which they simulate extracted
+EXTRACTED = ("settling", "density", "wakeup", "powerdown", "rewake")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# Block currents: bench, figure, block and state
+# Block currents: bench, figure, block, state and corner
 CURRENTS = (
-    ("ota1", "idd_ua", "OTA1 with its shunts", "operation"),
-    ("ota2", "idd_ua", "OTA2", "operation"),
-    ("cmfb", "idd_ua", "CMFB of the first integrator", "operation"),
-    ("comp", "irun_ua", "comparator and SR latch", "operation"),
-    ("clkgen", "idd_ua", "clock generator with 200 fF loads", "operation"),
-    ("bias", "idd_own_ua", "bias, without the 5 uA into ibias", "operation"),
-    ("sequencer", "idd_run_ua", "sequencer, kit cells", "operation"),
-    ("wakeup", "idd_ua", "whole modulator, VDD and ibias", "operation"),
-    ("wakeup", "iref_ua", "references, larger of the two", "operation"),
-    ("bias_off", "idd_off_ua", "bias", "power-down"),
-    ("clkgen_off", "idd_ua", "clock generator, clock running", "power-down"),
-    ("sequencer", "idd_off_ua", "sequencer, kit cells", "power-down"),
-    ("powerdown", "idd_ua", "whole modulator, VDD and ibias", "power-down"),
-    ("powerdown", "iref_ua", "references, larger of the two", "power-down"),
+    ("ota1", "idd_ua", "OTA1 with its shunts", "operation", "tt"),
+    ("ota2", "idd_ua", "OTA2", "operation", "tt"),
+    ("comp", "irun_ua", "comparator and SR latch", "operation", "tt"),
+    ("clkgen", "idd_ua", "clock generator with 200 fF loads", "operation", "tt"),
+    ("bias", "idd_own_ua", "bias, without the 5 uA into ibias", "operation", "tt"),
+    ("sequencer", "idd_run_ua", "sequencer, kit cells", "operation", "tt"),
+    ("wakeup", "idd_ua", "whole modulator, VDD and ibias", "operation", "tt"),
+    ("wakeup", "iref_ua", "references, larger of the two", "operation", "tt"),
+    ("bias_off", "idd_off_ua", "bias", "power-down", "ff_hot"),
+    ("clkgen_off", "idd_ua", "clock generator, clock running", "power-down", "ff_hot"),
+    ("sequencer", "idd_off_ua", "sequencer, kit cells", "power-down", "ff_hot"),
+    ("powerdown", "idd_ua", "whole modulator, VDD and ibias", "power-down", "ff_hot"),
+    ("powerdown", "iref_ua", "references, larger of the two", "power-down", "ff_hot"),
 )
 
 
@@ -88,7 +89,7 @@ def read_values(path):
                 reader.fieldnames):
             raise ValueError(f"{path}: not a values table")
         for line in reader:
-            corner = line["where"].split()[0]
+            corner = line["where"].split()[0].rstrip(",")
             try:
                 value = float(line["value"])
             except ValueError:
@@ -105,6 +106,8 @@ def read_values(path):
 
 def source(spec, netlist):
     bench = spec["figure"].split(".")[0]
+    if bench in EXTRACTED and netlist == "schematic":
+        return "extracted int1"
     return SOURCES.get(bench, netlist)
 
 
@@ -142,18 +145,16 @@ def log_figure(path, name):
     return found
 
 
-def currents_table(spec_folder, corner="tt", mode="0"):
-    lines = ["| Block | State | Current at " + corner + ", mode " + mode + " (uA) |",
-             "|---|---|---|"]
-    for bench, figure, block, state in CURRENTS:
+def currents_table(spec_folder, mode="0"):
+    lines = [f"| Block | State | Corner | Current, mode {mode} (uA) |", "|---|---|---|---|"]
+    for bench, figure, block, state, corner in CURRENTS:
         runs = sorted(Path(spec_folder, bench).glob(f"{corner}*"))
         runs = [run for run in runs if f"mode_{mode}" in run.name or "mode_" not in run.name]
         runs = [run for run in runs if "sample" not in run.name and "vin_-" not in run.name]
         if not runs:
-            lines.append(f"| {block} | {state} | not run at {corner} |")
-            continue
+            raise ValueError(f"no run of {bench} at {corner}")
         value = log_figure(runs[0] / "run.log", figure)
-        lines.append(f"| {block} | {state} | {value:.3g} |")
+        lines.append(f"| {block} | {state} | {corner} | {value:.3g} |")
     return "\n".join(lines)
 
 
@@ -165,6 +166,52 @@ def replace_marked(text, name, table):
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return f"{head}{begin}\n{table}\n{end}{tail}"
+
+
+# -----------------------------------------------------------------------------
+# Model and agreement
+# -----------------------------------------------------------------------------
+
+# Figure, heading and format of each column of the model's table
+MODEL_COLUMNS = (
+    ("ota1_gain_db_m0", "OTA1 gain (dB)", "{:.1f}"),
+    ("int1_limit_v_m0", "x1 limit (V)", "{:.2f}"),
+    ("int2_settle_pct_m0", "int2 settling (%)", "{:.2f}"),
+    ("noise1_uv_m0", "OTA1 noise (uV)", "{:.0f}"),
+    ("ktc1_uv_m0", "kT/C (uV)", "{:.0f}"),
+    ("offset_int1_mv_m0", "int1 offset (mV)", "{:.1f}"),
+    ("offset_comp_mv", "comparator offset (mV)", "{:.1f}"),
+    ("sndr_5m_db", "SNDR 5 MS/s (dB)", "{:.2f}"),
+    ("sndr_2m5_db", "SNDR 2.5 MS/s (dB)", "{:.2f}"),
+    ("ideal_g001_db", "ideal loop (dB)", "{:.2f}"),
+)
+
+
+def model_table(spec_folder):
+    lines = ["| Corner | " + " | ".join(heading for _, heading, _ in MODEL_COLUMNS) + " |",
+             "|---|" + "---|" * len(MODEL_COLUMNS)]
+    for corner in CORNERS:
+        log = Path(spec_folder, "model", corner, "command.log")
+        cells = [form.format(log_figure(log, name)) for name, _, form in MODEL_COLUMNS]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def agreement_table(spec_folder):
+    lines = ["| Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for vin in ("0.5", "-0.5"):
+            runs = [run for run in Path(spec_folder, "agreement").glob(f"{corner}_mode_*_vin_{vin}")
+                    if float(run.name.split("_mode_")[1].split("_")[0]) == 0]
+            if len(runs) != 1:
+                raise ValueError(f"{len(runs)} agreement runs at {corner}, {vin} FS")
+            log = runs[0] / "command.log"
+            lines.append(f"| {corner} | {float(vin):+.1f} | "
+                         f"{log_figure(log, 'ones_transistors'):.0f} | "
+                         f"{log_figure(log, 'ones_model'):.0f} | "
+                         f"{log_figure(log, 'density_diff_pct'):.2f} |")
+    return "\n".join(lines)
 
 
 # -----------------------------------------------------------------------------
@@ -183,11 +230,16 @@ def main(argv=None):
         values = read_values(Path(args.spec) / "values.csv")
         stamp = f"<!-- written by scripts/datasheet_tables.py from the run {args.run} -->"
         tables = {"results": results_table(rows, values),
-                  "currents": currents_table(args.spec)}
+                  "currents": currents_table(args.spec),
+                  "model": model_table(args.spec),
+                  "agreement": agreement_table(args.spec)}
         if args.update:
             text = Path(args.update).read_text()
-            for name, table in tables.items():
-                text = replace_marked(text, name, f"{stamp}\n\n{table}")
+            names = [name for name in tables if f"<!-- {name} begin -->" in text]
+            if not names:
+                raise ValueError(f"{args.update} marks none of the tables")
+            for name in names:
+                text = replace_marked(text, name, f"{stamp}\n\n{tables[name]}")
             Path(args.update).write_text(text)
         else:
             for table in tables.values():

@@ -45,8 +45,7 @@ OTA_COPIES   = 20
 COMP_COPIES  = 10
 
 # largest steps of the settling decks: input and DAC level, differential
-SETTLE_STEPS = {1: {"before": (0.3, 0.6), "step": (0.3, -0.6)},
-                2: {"before": (-0.18, 0.6), "step": (0.96, -0.6)}}
+SETTLE_STEPS = {1: (0.3, -0.6), 2: (0.96, -0.6)}
 
 # Outside signoff, ngspice gets the init file that signoff gives its decks,
 # so that the figures agree with the benches.
@@ -530,17 +529,16 @@ def clock_edges(name, found):
     return found
 
 
-def settling(name, found, before, step, ratio):
-    """Settling error as a fraction of the step, after checking that both
-    cycles moved the output by about ratio*(input - DAC level)."""
-    expected_before = ratio * (before[0] - before[1])
-    expected_step = ratio * (step[0] - step[1])
+def settling(name, found, step, ratio):
+    """Settling error as a fraction of the step, after checking that the
+    step, taken to its held value, is about ratio*(input - DAC level). The
+    first cycle only sets where the step starts; a slow integrator leaves it
+    short, and the step from there is the same."""
     moved = found["x_held_v"] - found["x_start_v"]
-    for label, seen, expected in (("first cycle", found["x_after_a_v"], expected_before),
-                                  ("step", moved, expected_step)):
-        if abs(seen - expected) > STEP_SLACK * abs(expected):
-            raise ModelError(f"{name}: the {label} moved the output {seen:+.3f} V,"
-                             f" not about {expected:+.3f} V")
+    expected = ratio * (step[0] - step[1])
+    if abs(moved - expected) > STEP_SLACK * abs(expected):
+        raise ModelError(f"{name}: the step moved the output {moved:+.3f} V,"
+                         f" not about {expected:+.3f} V")
     return found["settle"]
 
 
@@ -670,9 +668,8 @@ def evaluate(done, corner, caps, dc_only):
             name = f"settle_int{stage}_m{mode}"
             found = figures(name, done[name].text,
                             ("x_after_a_v", "x_start_v", "x_end_v", "x_held_v", "settle"))
-            steps = SETTLE_STEPS[stage]
-            results[f"settle{stage}_m{mode}"] = settling(name, found, steps["before"],
-                                                         steps["step"], ratio)
+            results[f"settle{stage}_m{mode}"] = settling(name, found,
+                                                         SETTLE_STEPS[stage], ratio)
             name = f"ota{stage}_noise_m{mode}"
             noise = figures(name, done[name].text, ("noise_v", "network_gain_db"))
             gain = results[f"ota{stage}_gain_db_m{mode}"]

@@ -15,13 +15,22 @@ from bench_minutes import bench_minutes, table  # noqa: E402
 START = 1_800_000_000
 
 
-def make_run(spec, bench, name, seconds):
+def make_run(spec, bench, name, seconds, files=("run.sp", "run.log")):
     run = spec / bench / name
     run.mkdir(parents=True)
-    (run / "run.sp").write_text("* deck\n")
-    (run / "run.log").write_text("log\n")
-    os.utime(run / "run.sp", (START, START))
-    os.utime(run / "run.log", (START + seconds, START + seconds))
+    start, end = (run / name for name in files)
+    start.write_text("* deck\n")
+    end.write_text("log\n")
+    os.utime(start, (START, START))
+    os.utime(end, (START + seconds, START + seconds))
+
+
+def test_command_runs_count_from_command_to_log(tmp_path):
+    make_run(tmp_path, "model", "tt", 90, ("command.log.cmd", "command.log"))
+    make_run(tmp_path, "ota1", "tt", 30)
+    benches = bench_minutes(tmp_path)
+    assert benches["model"] == pytest.approx((1, 1.5, 1.5))
+    assert benches["ota1"] == pytest.approx((1, 0.5, 0.5))
 
 
 def test_known_times(tmp_path):
@@ -49,7 +58,7 @@ def test_longest_bench_first_in_both_orders(tmp_path):
 def test_run_without_log_fails(tmp_path):
     make_run(tmp_path, "density", "tt", 60)
     (tmp_path / "density" / "tt" / "run.log").unlink()
-    with pytest.raises(ValueError, match="no run.sp or run.log"):
+    with pytest.raises(ValueError, match="no run.sp and run.log"):
         bench_minutes(tmp_path)
 
 

@@ -59,7 +59,7 @@ def test_table_names_each_corner_and_source():
     lines = tables.results_table(rows, values).splitlines()
     assert lines[2] == "| ota1_gain | at least 45 dB | 55 | 53.1 |  |  | schematic |"
     assert lines[3].startswith("| sndr_5m | at least 50 dB | 52.1 |")
-    assert lines[3].endswith("| model |")
+    assert lines[3].endswith("| model (extracted int1) |")
     assert lines[4].endswith("| not run |")
 
 
@@ -74,3 +74,16 @@ def test_marked_table_is_replaced_once():
 def test_missing_or_misplaced_markers_fail(text):
     with pytest.raises(ValueError):
         tables.replace_marked(text, "results", "new")
+
+
+def test_log_figure_takes_the_named_value():
+    log = CASES / "spec" / "model" / "tt" / "command.log"
+    assert tables.log_figure(log, "sndr_5m_db") == 52.63
+    assert tables.log_figure(log, "sndr_2m5_db") == 52.57
+    with pytest.raises(ValueError):
+        tables.log_figure(log, "sndr_db")
+
+
+def test_model_table_needs_every_corner():
+    with pytest.raises((ValueError, OSError)):
+        tables.model_table(CASES / "spec")

@@ -199,21 +199,27 @@ def test_ktc_noise_of_one_picofarad_at_27_c():
 def test_settling_error_and_its_step():
     found = model_params.figures("settle", case("settle.log"),
                                  ("x_after_a_v", "x_start_v", "x_end_v", "x_held_v", "settle"))
-    assert model_params.settling("settle", found, (0.3, 0.6), (0.3, -0.6), 0.5) == 6.64073e-7
+    assert model_params.settling("settle", found, (0.3, -0.6), 0.5) == 6.64073e-7
 
 
 def test_settling_with_a_swapped_dac_level_fails():
     found = {"x_after_a_v": 0.45, "x_start_v": 0.45, "x_end_v": 0.30, "x_held_v": 0.30,
              "settle": 0.0}
-    with pytest.raises(ModelError, match="first cycle"):
-        model_params.settling("settle", found, (0.3, 0.6), (0.3, -0.6), 0.5)
+    with pytest.raises(ModelError, match="step"):
+        model_params.settling("settle", found, (0.3, -0.6), 0.5)
+
+
+def test_settling_from_a_short_first_cycle_is_measured():
+    found = {"x_after_a_v": 0.09, "x_start_v": 0.09, "x_end_v": 0.30, "x_held_v": 0.54,
+             "settle": 0.533}
+    assert model_params.settling("settle", found, (0.3, -0.6), 0.5) == 0.533
 
 
 def test_settling_with_half_the_step_fails():
     found = {"x_after_a_v": -0.15, "x_start_v": -0.15, "x_end_v": 0.075, "x_held_v": 0.075,
              "settle": 0.0}
     with pytest.raises(ModelError, match="step"):
-        model_params.settling("settle", found, (0.3, 0.6), (0.3, -0.6), 0.5)
+        model_params.settling("settle", found, (0.3, -0.6), 0.5)
 
 
 def clock(name):

@@ -57,12 +57,14 @@ The sources are laid out as follows.
 | spice/ | upper levels in SPICE: sdm_sampler, sdm_int1, sdm_int2 and the top cell sdm |
 | layout/ | Magic Tcl scripts that draw sdm_tg, sdm_ota1, sdm_cmfb and the first integrator sdm_int1 |
 | rtl/ | the wake-up sequencer sdm_seq in SystemVerilog |
-| scripts/ | synthesis of the sequencer onto sky130_fd_sc_hd cells as a SPICE netlist, the comparison of density runs, the join of extracted fingers, the layout picture, the core-minutes of a sign-off run |
-| benches/ | ngspice decks, one per figure group, and the co-simulated view of the sequencer |
+| model/ | the real-number model of the modulator in SystemVerilog, and the top level that runs it |
+| flow/ | the sequencer's settings, constraints and script for the kit's OpenROAD flow |
+| scripts/ | synthesis of the sequencer onto sky130_fd_sc_hd cells as a SPICE netlist, the model's block simulations, runs, SNDR and sweeps, the agreement bench, the comparison of density runs, the join of extracted fingers, the plots, the datasheet's tables, the core-minutes of a sign-off run |
+| benches/ | ngspice decks, one per figure group, the model's block decks in benches/model, and the co-simulated view of the sequencer |
 | signoff/ | sign-off configurations (the modulator, and the drawn first integrator), the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, which CI does not run |
 | tests/ | the project's own tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design failures and the layout picture |
+| doc/ | datasheet, design review, design failures and the datasheet's plots |
 
 ## 2 Results
 
@@ -74,7 +76,10 @@ commit b2a7fd1, where every whole-modulator deck simulates the first
 integrator as Magic extracted it from its layout (capacitance only, with
 the fingers of each device joined, section 4) and every other block from
 its schematic; the `.ci/run` on commit 22e0f05, which runs the same decks,
-gave the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+gave the same figures, and so did the `.ci/run` on commit 6ce502c for
+every figure that both hold. The model's rows come from the run on commit
+6ce502c, with the model fed by block simulations of the schematic blocks
+and the extracted first integrator (section 5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). In the 256-cycle density
 runs the sequencer's logic was co-simulated in Icarus (section 3), with its
 output drivers on transistors; every other figure has every cell on
@@ -83,8 +88,9 @@ it has no extracted figure.
 
 | Figure | Limit | Schematic, worst | Where | Extracted first integrator, worst | Where |
 |---|---|---|---|---|---|
-| SNDR, 5 MS/s and 2.5 MS/s, -6 dBFS | at least 50 dB | not measured (model not built yet) | | not measured | |
-| Model against transistors, 256-cycle density | at most 2 %FS | not measured (model not built yet) | | not measured | |
+| SNDR, 5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.24 dB | ss_hot |
+| SNDR, 2.5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.52 dB | ss_cold and ff_hot |
+| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt, ss_cold at -0.5 FS, ss_hot |
 | First-OTA DC gain | at least 45 dB | 51.8 dB | ff_hot, mode 0 | block bench | |
 | First-OTA phase margin in its integration network | at least 60 deg | 64.9 deg | ss_cold, mode 0 | block bench | |
 | Second-OTA phase margin in its integration network | at least 60 deg | 75.3 deg | tt, mode 0 | block bench | |
@@ -117,6 +123,88 @@ wakeup deck prints the references' current in operation: 18.3 uA at tt in
 corners. The clock generator draws 22.9 uA at tt against the plan's 15 uA,
 a stretch row, because its 200 fF loads alone take 18.7 uA. Open items are
 listed, with their reasons, in signoff/pending.
+
+The table below holds every row of signoff/sdm.toml at each corner, as the
+worst value over the modes, inputs and samples that the row names, from
+the `.ci/run` on commit 6ce502c. Its source column names the netlist: the
+schematic of every block, the same with the first integrator extracted
+(extracted int1), or the model. The sequencer's rows come from its RTL and
+from its routed netlist (section 6).
+
+<!-- results begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| sndr_5m | at least 50 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
+| sndr_2m5 | at least 50 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
+| sndr_5m_stretch (stretch) | at least 54 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
+| sndr_2m5_stretch (stretch) | at least 54 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
+| model_agreement | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0 | model and extracted int1 |
+| ota1_gain | at least 45 dB | 55.04 | 54.97 | 51.99 | 51.79 | schematic |
+| ota1_stability | at least 60 deg | 67.49 | 64.91 | 70.91 | 70.89 | schematic |
+| ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
+| settling | at most 0.1 % | 0.003332 | 0.004393 | 0.002702 | 0.004364 | extracted int1 |
+| density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
+| density | at most 2 %FS | 0.7812 | 0.7812 | 1.562 | 0.7812 | extracted int1 |
+| density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
+| data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
+| cm1_wakeup | at most 10 mV | 2.865 | 4.903 | 2.466 | 0.3362 | extracted int1 |
+| cm2_wakeup | at most 10 mV | 2.1 | 5.594 | 3.914 | 1.022 | extracted int1 |
+| supply_current | at most 300 uA | 151.1 |  |  |  | extracted int1 |
+| supply_current_stretch (stretch) | at most 180 uA | 151.1 |  |  |  | extracted int1 |
+| powerdown_current | at most 2 uA |  |  |  | 0.01532 | extracted int1 |
+| seq_bench | at most 0 | 0 |  |  |  | RTL |
+| seq_reset | at most 0 | 0 |  |  |  | RTL |
+| seq_route | at most 0 | 0 |  |  |  | routed netlist |
+| seq_setup_slow | at least 0 ns | 19.5 |  |  |  | routed netlist |
+| seq_hold_slow | at least 0 ns | 0.63 |  |  |  | routed netlist |
+| seq_setup_fast | at least 0 ns | 19.86 |  |  |  | routed netlist |
+| seq_hold_fast | at least 0 ns | 0.155 |  |  |  | routed netlist |
+| ota2_gain | at least 40 dB | 60.66 | 59.75 | 56.34 | 56.72 | schematic |
+| density_valid | at least 3.15 and at most 3.35 us | 3.251 | 3.251 | 3.251 | 3.251 | extracted int1 |
+| density_valid_modes | at least 3.15 and at most 3.35 us | 3.251 |  |  |  | extracted int1 |
+| density_period | at least -0.1 and at most 0.1 ns | 0.001109 | 0.0003398 | 0.001258 | 0.0008242 | extracted int1 |
+| density_period_modes | at least -0.1 and at most 0.1 ns | 0.001109 |  |  |  | extracted int1 |
+| cmfb_settling | at most 2 us | 0.395 | 0.395 | 0.395 | 0.395 | schematic |
+| vcm_wakeup | at most 30 mV | 6.891 | 7.041 | 4.563 | 18.09 | extracted int1 |
+| reference_powerdown | at most 0.1 uA |  |  |  | 0.000549 | extracted int1 |
+| wakeup_rate | at most 1 % | 0.0004333 | 0.0006333 | 0.00045 | 0.0002833 | extracted int1 |
+| wakeup_loop | at most 20 %FS | 3.333 | 3.333 | 3.333 | 3.333 | extracted int1 |
+| rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.484 | extracted int1 |
+| rewake_glitch_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
+| rewake_sleep_drop | at most 20 ns | 0.68 |  |  | 0.49 | extracted int1 |
+| rewake_sleep_low | at most 0.1 V | 3.128e-06 |  |  | 4.398e-05 | extracted int1 |
+| rewake_second_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
+| bias_current | at least 4.75 and at most 5.25 uA | 5.036 | 4.94 | 4.988 | 5.106 | schematic |
+| bias_sink_current | at least 4.75 and at most 5.25 uA | 4.971 | 4.908 | 4.947 | 5.008 | schematic |
+| bias_current_half | at least 2.375 and at most 2.625 uA | 2.521 | 2.473 | 2.497 | 2.563 | schematic |
+| bias_sink_current_half | at least 2.375 and at most 2.625 uA | 2.489 | 2.459 | 2.478 | 2.506 | schematic |
+| bias_startup | at most 1 us | 0.203 | 0.1959 | 0.2151 | 0.2104 | schematic |
+| bias_off_current | at most 0.2 uA | 4.86e-05 | 3.05e-05 | 0.0001426 | 0.002781 | schematic |
+| sequencer_valid | at least 3.2 and at most 3.45 us | 3.301 | 3.302 | 3.302 | 3.301 | schematic |
+| sequencer_off_current | at most 0.3 uA | 0.0006206 | 0.0004409 | 0.0005952 | 0.00667 | schematic |
+| comp_delay | at most 20 ns | 0.8161 | 1.234 | 1.081 | 0.6319 | schematic |
+| comp_sign | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| comp_offset | at least -15 and at most 15 mV | -10.69 |  |  |  | schematic |
+| clk_nonoverlap12 | at least 1 ns | 2.38 | 3.797 | 3.53 | 1.799 | schematic |
+| clk_nonoverlap21 | at least 1 ns | 2.393 | 3.736 | 3.556 | 1.705 | schematic |
+| clk_gap12 | at least 1 ns | 2.219 | 3.086 | 3.323 | 1.754 | schematic |
+| clk_gap21 | at least 1 ns | 2.227 | 3.028 | 3.341 | 1.641 | schematic |
+| clk_lag1 | at least 2 and at most 4 ns |  |  |  | 3.023 | schematic |
+| clk_lag2 | at least 2 and at most 4 ns |  |  |  | 3.062 | schematic |
+| clk_window | at least 85 ns | 93.65 | 90.77 | 91.04 | 95.04 | schematic |
+| clk_period | at least -0.1 and at most 0.1 ns | 0.04093 | 0.05537 | 0.01402 | 0.0002261 | schematic |
+| clk_strobe | at least 0 and at most 2 ns | 0.1932 | 0.4751 | 0.3585 | 0.1168 | schematic |
+| clk_dac | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| clk_current | at most 25 uA | 22.94 |  |  |  | schematic |
+| clk_current_budget (stretch) | at most 15 uA | 22.94 |  |  |  | schematic |
+| clk_powerdown | at most 0.1 uA |  |  |  | 0.004668 | schematic |
+| clk_off_low | at most 0.1 V | 1.676e-07 | 1.695e-07 | 2.389e-07 | 3.407e-07 | schematic |
+| clk_mode_ph1 | at least 85 ns | 93.83 | 90.72 | 90.91 | 95.2 | schematic |
+| clk_mode_ph2 | at least 85 ns | 93.72 | 90.85 | 90.98 | 94.96 | schematic |
+| clk_mode_off | at most 0.1 V | 3.93e-07 | 2.979e-07 | 7.189e-07 | 6.057e-07 | schematic |
+<!-- results end -->
 
 ## 3 Sequencer views
 
@@ -170,7 +258,7 @@ of 1.56 %FS at +0.5 FS (samples 2 and 5 on transistors, sample 4
 co-simulated), so no verdict changes. Those 12 runs took 135 core-minutes.
 
 With the extracted first integrator the 256-cycle runs took up to 5.0
-core-minutes in the `.ci/run` on commit b2a7fd1 (section 7), so two looser
+core-minutes in the `.ci/run` on commit b2a7fd1 (section 9), so two looser
 solver tolerances were tried in the co-simulated deck, each against the
 deck at reltol = 2e-3 by the `signoff sim` commands of
 `make density-settings`: the reference in a clean clone of commit b2a7fd1
@@ -238,15 +326,177 @@ integrator's step response Cs/Ci on the extracted netlist, gave 0.4937 to
 MIM capacitor again as plate-to-plate wiring; every unit gets the same
 share, so the ratios keep.
 
-Two planted faults guard the drawing and the circuit, each a patch in
-tests/faults/ that the sign-off applies to a copy. int1_output_via leaves
-out the via stack from the OTA's outp to the integrating capacitors, and
-LVS caught it. ota1_tail_width writes the first OTA's tail as W = 6 um for
-24 um in the schematic and the layout alike, so that LVS still matches, and
-the settling row caught it with errors of 40 % to 2108 % over the four
-corners (both in the `.ci/run` on commit b2a7fd1).
+Four planted faults guard the drawing, the circuit, the model and the
+logic, each a patch in tests/faults/ that the sign-off applies to a copy.
+int1_output_via leaves out the via stack from the OTA's outp to the
+integrating capacitors, and LVS caught it. ota1_tail_width writes the
+first OTA's tail as W = 6 um for 24 um in the schematic and the layout
+alike, so that LVS still matches, and the settling row caught it with
+errors of 40 % to 2108 % over the four corners (both in the `.ci/run` on
+commit b2a7fd1). int1_one_ci_unit draws one integrating unit per side for
+two, again in the schematic and the layout alike, so that Cs/Ci becomes 1,
+and the model's SNDR fell to 17.6 to 18.9 dB over the four corners in a
+`signoff sim` of the model bench on the patched sources (2026-12-24).
+seq_valid_clear leaves the sequencer's valid register out of the clear on
+`en`, and seq_bench counted 55 failures and 5999 unknown outputs in a run
+by hand on a patched copy.
 
-## 5 Crossings
+## 5 Model
+
+The modulator's SNDR comes from a real-number model in SystemVerilog
+(model/sdm_model.sv), run in Icarus, whose parameters come from block
+simulations at the same corner. The model holds the two delaying
+integrators with their difference equations, x1[n+1] = p1 x1[n] +
+b1 (u[n] + e1[n] + offset - v[n]) - g x2[n] and x2[n+1] = p2 x2[n] +
+b2 (x1[n] + e2[n] - v[n]), each clipped at its output limit, with the
+one-bit quantizer v[n] = sign(x2[n] + comparator offset) times the full
+scale. The leak p and the charge gain b follow from the OTA's gain in its
+feedback network, which the model interpolates at the integrator's present
+output level, and b also carries the settling error. e1 and e2 are
+Gaussian from a seeded generator, scaled from the in-band noise figures.
+
+The sign-off's `model` bench (scripts/model_bench.py) runs the decks in
+benches/model through the corner's models and the listed cells, with the
+first integrator extracted, in both modes:
+
+| Deck | Figure | How it is taken |
+|---|---|---|
+| clkgen, bias | phase edges, bias currents | the clock generator and bias cell at the corner, for the other decks' phases and currents |
+| ota1_gain, ota2_gain | gain across the swing, output limit | DC sweep of each OTA with the bias cell's currents and a servo on its CMFB input; the limit is the output level where the incremental gain falls to 20 dB |
+| settle_int1, settle_int2 | settling error | each integrator's largest step, at the end of its phase against the value when the phase is held 1 us longer; int1 extracted, int2 loaded by the comparator and the resonator |
+| ota1_noise, ota2_noise | in-band noise | .noise in the integration network from fs/65536 to the band edge, referred to the integrator's input (an estimate: ngspice has no periodic noise analysis) |
+| offset_ota1, offset_comp | offsets | 20 OTA1 followers and 10 comparators with seeded mismatch draws, applied as abs(mean) + 3 sigma |
+| netlist | a1, a2, g | the capacitors of the simulated netlists, with the kit's area and edge capacitance |
+
+kT/C noise is taken as 4kT/Cs per sample, in band 1/25 of it. The model
+then runs 65,536 samples after 512 of warm-up with a -6 dBFS tone on bin
+261 (19.9 kHz at 5 MS/s, below a third of the band, so that its third
+harmonic counts), for each of the four sign combinations of the two
+offsets, and scripts/sndr.py takes the SNDR with a Hann window over the
+band (bins 3 to 1310, the tone's bin and two either side as signal). The
+worst combination is the row's figure. The bench also prints the ideal
+loop on the same tone, without and with the resonator.
+
+The table below gives the main block figures in 5 MS/s mode and the SNDR in
+both modes at each corner, from the `.ci/run` on commit 6ce502c (model fed by
+the schematic blocks and the extracted first integrator).
+
+<!-- model begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise (uV) | kT/C (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 55.0 | 1.52 | 3.77 | 89 | 26 | 9.1 | 11.3 | 52.63 | 52.57 | 53.35 |
+| ss_cold | 55.0 | 1.29 | 21.50 | 83 | 21 | 8.6 | 10.8 | 52.36 | 52.52 | 53.35 |
+| ss_hot | 52.0 | 1.22 | 24.44 | 95 | 27 | 9.7 | 12.3 | 52.24 | 52.81 | 53.35 |
+| ff_hot | 51.8 | 1.51 | 1.25 | 111 | 30 | 12.9 | 11.7 | 52.65 | 52.52 | 53.35 |
+<!-- model end -->
+
+The ideal loop gives 49.6 dB without the resonator and 53.2 dB with it,
+as the mean of five tone bins (tests/test_model.py holds both against the
+plan's figures). A one-bit loop's figure moves by a few tenths of a dB from
+one tone bin to the next; on bin 261 the ideal loop gives 49.65 and
+53.35 dB. The stretch goal of 54 dB is out of reach of a one-bit loop at
+OSR 25, as the plan states.
+
+### Agreement with the transistors
+
+The `agreement` bench (scripts/agreement.py) runs the co-simulated density
+deck with the extracted first integrator, and the model with the DC figures
+of its own block simulations at the same corner (gains, limits, capacitor
+ratios, and the offsets of the circuit without mismatch). The model skips
+the decisions that the transistors took between the reset's release and
+the window, which the deck prints, and both count the ones of the same 256
+decisions. The table below gives the `.ci/run` on commit 6ce502c (5 MS/s,
+sequencer co-simulated as logic).
+
+<!-- agreement begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
+|---|---|---|---|---|
+| tt | +0.5 | 191 | 192 | 0.78 |
+| tt | -0.5 | 64 | 65 | 0.78 |
+| ss_cold | +0.5 | 191 | 191 | 0.00 |
+| ss_cold | -0.5 | 64 | 65 | 0.78 |
+| ss_hot | +0.5 | 191 | 192 | 0.78 |
+| ss_hot | -0.5 | 64 | 65 | 0.78 |
+| ff_hot | +0.5 | 192 | 192 | 0.00 |
+| ff_hot | -0.5 | 65 | 65 | 0.00 |
+<!-- agreement end -->
+
+### Sweeps
+
+`make model-sweeps` runs the model bench at one corner (SWEEP_CORNER,
+ss_hot by default, where the 5 MS/s figure is lowest) and then, for both modes with the offsets at their
+worst signs, the SNDR against the input level, the spectra at -6 dBFS, and
+the 256-cycle density over 40 window starts at +-0.5 FS for each sign
+combination of the measured offsets (design review, finding 5).
+Its run on 2026-12-24 (sources of commit 6ce502c with the model's own
+changes of this commit, model fed by the schematic blocks and the extracted
+first integrator at ss_hot, log in build/model-sweeps.log) gave the results
+below; the curve and the spectra are doc/sdm_sndr_level.png and
+doc/sdm_spectrum.png. The offsets at their worst signs were int1 +9.7 mV
+with the comparator at +12.3 mV in 5 MS/s mode, and +9.7 mV with -12.3 mV
+in 2.5 MS/s mode.
+
+| Figure | 5 MS/s | 2.5 MS/s |
+|---|---|---|
+| SNDR at -6 dBFS | 52.24 dB | 52.81 dB |
+| Peak SNDR, and its input level | 53.94 dB at -3 dBFS | 54.57 dB at -3 dBFS |
+| SNDR at -10 dBFS | 49.86 dB | 50.54 dB |
+| 256-cycle windows over 2 %FS, of 320 | 106 | 118 |
+| Worst 256-cycle density error | 3.13 %FS | 3.13 %FS |
+
+With the measured three-sigma offsets of the first integrator and the
+comparator, about a third of the window starts miss the density limit, by
+up to 3.13 %FS, where the plan expected none at 3 mV. This is the cost
+of the first integrator's offset (design failures, section 7, item 5); the
+density_mismatch row, on five seeded samples of the whole circuit, passes.
+
+## 6 Sequencer bench and flow
+
+The `seq_bench` bench (tests/seq/run.sh) runs the sequencer's RTL around
+the modulator model in Icarus, with a stand-in for the clock generator that
+samples on every gated clock in 5 MS/s mode and every second one in
+2.5 MS/s mode. It checks the wake-up in both modes, running, sleep and a
+second wake-up, a 50 ns and a 10 ns low pulse on `en`, and a mode change
+while running. It fails on any unknown output once `en` has been low, on
+`dvalid` high while the model's integrators are held in reset or before
+the loop has taken a sample out of reset, and on a loop that does not run
+while `dvalid` is high. It prints its failures and unknown outputs, both 0
+in the `.ci/run` on commit 6ce502c.
+
+The `seq_flow` bench (flow/seq_flow.sh) takes rtl/sdm_seq.sv through the
+kit's stock OpenROAD flow (sky130hd) into its run folder, with the
+settings of flow/config.mk and the constraints of flow/sdm_seq.sdc: a
+200 ns clock with a 5 % derate, the kit's ss_100C_1v60 view as the slow
+corner and ff_n40C_1v95 as the fast one, and `en` and `mode`, which are
+synchronised inside, bounded to a tenth of the period. The five buf_4
+output drivers are marked untouchable before placement, and a final check
+fails the run if one is replaced or left unpowered (design failures,
+section 7). The flow synthesises the RTL itself (57 cells before clock,
+port and hold buffers), where scripts/synth_seq.sh gives the 48-cell
+netlist that the decks simulate; both come from the same RTL. The table
+gives the figures of the `.ci/run` on commit 6ce502c.
+
+| Figure | Value |
+|---|---|
+| Route violations | 0 |
+| Setup slack, slow corner | 19.50 ns |
+| Hold slack, slow corner | 0.63 ns |
+| Setup slack, fast corner | 19.86 ns |
+| Hold slack, fast corner | 0.155 ns |
+
+The setup figures are set by the 20 ns bound on `en` and `mode`; the
+register-to-register paths have about 199 ns of slack and the outputs
+about 96 ns.
+
+`make flow` runs the same script into build/flow. The die is 41.3 x
+41.3 um at 45 % core utilisation. The flow extracts parasitics once and
+uses them at both corners.
+
+## 7 Crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, from crossings/sdm_crossings.toml, which CI does
@@ -302,13 +552,15 @@ and the miss stands in signoff/pending as crossing_clk_period. vcm at the end of
 read there as its distance from 0.9 V; the row in signoff/sdm.toml now
 takes it from the references' mid-point.
 
-## 6 Use
+## 8 Use
 
 The project needs the sign-off command `signoff`, which is installed on the
 development and CI machines, together with ngspice with its d_cosim code
 model and Icarus shim (ivlng), xschem, Yosys, Icarus Verilog with its
-libvvp library, Magic, KLayout with its Python module, and the sky130A kit
-under `PDK_ROOT`. `signoff run` ends
+libvvp library, Magic, KLayout with its Python module, OpenROAD with the
+stock OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the
+sky130A kit under `PDK_ROOT`, and the Python packages of requirements.txt
+(pytest, NumPy and matplotlib). `signoff run` ends
 with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every item that failed stands in signoff/pending.
 
@@ -327,12 +579,15 @@ make test
 each bench's core-minutes. `make layout` draws the cells into
 build/layout/ (sdm_int1.gds among them), `make extract` extracts sdm_int1
 and joins its fingers into build/extracted/, and `make plots` redraws
-doc/sdm_int1_layout.png. `make density-kit` runs the 256-cycle decks with
+the datasheet's plots in doc/ (the layout, the wake-up from the wakeup deck
+at tt, and the model's spectra and SNDR curve). `make model-sweeps` runs
+the model's sweeps of section 5, `make model-ideal` the ideal loop on five
+tone bins, and `make flow` the sequencer's OpenROAD flow into build/flow. `make density-kit` runs the 256-cycle decks with
 every cell on transistors, and `make density-compare` runs them as the
 sign-off does and compares the two (section 3). `make density-settings`
 runs them as the sign-off does against the same runs from the sources of
 a commit (`REF=`, default HEAD), to judge a change of the deck's settings
-(section 3). `make crossings` runs the crossings of section 5. `make mode-change`
+(section 3). `make crossings` runs the crossings of section 7. `make mode-change`
 toggles the mode pin of the running modulator and prints the shortest
 phases and the time until dvalid returns. Its run at tt on 2026-12-23
 (schematic, commit ceebd19) gave no ph1 or ph2 pulse shorter than
@@ -340,44 +595,44 @@ phases and the time until dvalid returns. Its run at tt on 2026-12-23
 after it, from either mode. Its deck has since been changed to raise `en`
 50 ns before a clock edge and has not been run again.
 
-## 7 CI time
+## 9 CI time
 
 The table below gives each bench's core-minutes, from
-`scripts/bench_minutes.py`, in three runs of `.ci/run` on 8 cores: on
-commit e9fb029 (schematic first integrator), and on commits b2a7fd1 and
-22e0f05 (extracted first integrator, the same decks in both). The last
-column gives the longest single run of the last.
+`scripts/bench_minutes.py`, in the `.ci/run` on commit 6ce502c on 8 cores,
+beside the run on commit 22e0f05 before the model, its agreement, the
+sequencer's bench and flow were added. A command bench is timed from its
+command line to its log, on one thread.
 
-| Bench | Runs | e9fb029 | b2a7fd1 | 22e0f05 | Longest run, 22e0f05 (min) |
-|---|---|---|---|---|---|
-| density | 20 | 65.3 | 89.9 | 105.5 | 6.5 |
-| wakeup | 8 | 16.4 | 25.6 | 29.2 | 4.1 |
-| settling | 4 | 5.6 | 8.1 | 11.9 | 3.5 |
-| rewake | 2 | 5.7 | 10.0 | 9.1 | 4.6 |
-| sequencer | 8 | 6.3 | 8.5 | 8.7 | 1.2 |
-| comp_offset | 20 | 5.4 | 6.6 | 7.4 | 0.5 |
-| clkgen | 8 | 3.3 | 3.8 | 4.2 | 0.6 |
-| clkgen_mode | 4 | 2.4 | 2.5 | 2.9 | 0.8 |
-| clkgen_off | 8 | 1.2 | 1.3 | 1.4 | 0.3 |
-| cmfb | 8 | 1.0 | 1.1 | 1.2 | 0.2 |
-| comp | 4 | 0.7 | 0.9 | 0.9 | 0.3 |
-| powerdown | 2 | 0.2 | 0.2 | 0.3 | 0.1 |
-| ota1, ota2, bias, bias_off | 32 | 0.3 | 0.5 | 0.6 | 0.0 |
-| int1_gain (signoff/int1.toml) | 3 | | 0.3 | 0.3 | 0.1 |
-| all | 128, then 131 | 113.8 | 159.3 | 183.6 | |
+| Bench | Runs | 22e0f05 | 6ce502c | Longest run, 6ce502c (min) |
+|---|---|---|---|---|
+| density | 20 | 105.5 | 94.1 | 5.9 |
+| agreement | 8 | | 45.7 | 6.0 |
+| wakeup | 8 | 29.2 | 22.2 | 3.3 |
+| settling | 4 | 11.9 | 10.3 | 2.8 |
+| rewake | 2 | 9.1 | 6.9 | 3.5 |
+| sequencer | 8 | 8.7 | 6.6 | 0.9 |
+| model | 4 | | 5.5 | 1.5 |
+| comp_offset | 20 | 7.4 | 5.4 | 0.3 |
+| clkgen | 8 | 4.2 | 3.4 | 0.4 |
+| clkgen_mode | 4 | 2.9 | 2.5 | 0.7 |
+| seq_flow | 1 | | 1.2 | 1.2 |
+| clkgen_off | 8 | 1.4 | 1.2 | 0.2 |
+| cmfb | 8 | 1.2 | 1.1 | 0.1 |
+| comp | 4 | 0.9 | 0.7 | 0.2 |
+| powerdown | 2 | 0.3 | 0.2 | 0.1 |
+| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.5 | 0.0 |
+| seq_bench | 1 | | 0.0 | 0.0 |
+| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.1 |
+| all | 131, then 145 | 183.6 | 208.0 | |
 
-The whole of `.ci/run` on commit 22e0f05 took 1580 s on 8 cores, and the
-shell's `time` gave 191 minutes of user and 1.4 of system time, the
+The whole of `.ci/run` on commit 6ce502c took 1885 s on 8 cores, and the
+shell's `time` gave 219 minutes of user and 2.1 of system time, the
 sign-off's DRC, LVS, extraction, planted faults and the project's tests
 included. That is over the budget of 4 core-minutes for each 256-cycle run
-and 140 for `.ci/run` at this stage, and it stands in signoff/pending as
-ci_budget. The benches that neither changed between e9fb029 and b2a7fd1
-nor include the integrator took 4 % to 35 % longer on b2a7fd1 (the
-sequencer's 35 %), and
-the same decks took 15 % longer on 22e0f05 than on b2a7fd1, so much of the
-rise comes from the machine; the extracted integrator itself, with its
-fingers joined, ran as fast as the schematic in one pair of runs at tt.
-Three ways to cut it were tried: the join of the extracted fingers (kept),
-and reltol = 5e-3 and 3e-3 in the co-simulated deck (dropped, section 3).
-The model's 8 agreement runs of 256 cycles, the model's block simulations,
-the sequencer's flow and the last planted faults are still to come.
+and 200 for the whole `.ci/run`, and it stands in signoff/pending as
+ci_budget. The 28 runs of 256 cycles take 140 of the 208 core-minutes of
+simulation. Three ways to cut them were tried: the join of the extracted
+fingers (kept), and reltol = 5e-3 and 3e-3 in the co-simulated deck
+(dropped, section 3). The density decks took 15 % longer on 22e0f05 than
+on b2a7fd1 and 11 % less on 6ce502c, with one measure added, so the
+machine's load moves these figures by as much as a change of the decks.

@@ -78,17 +78,107 @@ kit output drivers; every other transistor figure has every cell on
 transistors.
 
 <!-- results begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| sndr_5m | at least 50 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
+| sndr_2m5 | at least 50 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
+| sndr_5m_stretch (stretch) | at least 54 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
+| sndr_2m5_stretch (stretch) | at least 54 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
+| model_agreement | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0 | model and extracted int1 |
+| ota1_gain | at least 45 dB | 55.04 | 54.97 | 51.99 | 51.79 | schematic |
+| ota1_stability | at least 60 deg | 67.49 | 64.91 | 70.91 | 70.89 | schematic |
+| ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
+| settling | at most 0.1 % | 0.003332 | 0.004393 | 0.002702 | 0.004364 | extracted int1 |
+| density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
+| density | at most 2 %FS | 0.7812 | 0.7812 | 1.562 | 0.7812 | extracted int1 |
+| density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
+| data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
+| cm1_wakeup | at most 10 mV | 2.865 | 4.903 | 2.466 | 0.3362 | extracted int1 |
+| cm2_wakeup | at most 10 mV | 2.1 | 5.594 | 3.914 | 1.022 | extracted int1 |
+| supply_current | at most 300 uA | 151.1 |  |  |  | extracted int1 |
+| supply_current_stretch (stretch) | at most 180 uA | 151.1 |  |  |  | extracted int1 |
+| powerdown_current | at most 2 uA |  |  |  | 0.01532 | extracted int1 |
+| seq_bench | at most 0 | 0 |  |  |  | RTL |
+| seq_reset | at most 0 | 0 |  |  |  | RTL |
+| seq_route | at most 0 | 0 |  |  |  | routed netlist |
+| seq_setup_slow | at least 0 ns | 19.5 |  |  |  | routed netlist |
+| seq_hold_slow | at least 0 ns | 0.63 |  |  |  | routed netlist |
+| seq_setup_fast | at least 0 ns | 19.86 |  |  |  | routed netlist |
+| seq_hold_fast | at least 0 ns | 0.155 |  |  |  | routed netlist |
+| ota2_gain | at least 40 dB | 60.66 | 59.75 | 56.34 | 56.72 | schematic |
+| density_valid | at least 3.15 and at most 3.35 us | 3.251 | 3.251 | 3.251 | 3.251 | extracted int1 |
+| density_valid_modes | at least 3.15 and at most 3.35 us | 3.251 |  |  |  | extracted int1 |
+| density_period | at least -0.1 and at most 0.1 ns | 0.001109 | 0.0003398 | 0.001258 | 0.0008242 | extracted int1 |
+| density_period_modes | at least -0.1 and at most 0.1 ns | 0.001109 |  |  |  | extracted int1 |
+| cmfb_settling | at most 2 us | 0.395 | 0.395 | 0.395 | 0.395 | schematic |
+| vcm_wakeup | at most 30 mV | 6.891 | 7.041 | 4.563 | 18.09 | extracted int1 |
+| reference_powerdown | at most 0.1 uA |  |  |  | 0.000549 | extracted int1 |
+| wakeup_rate | at most 1 % | 0.0004333 | 0.0006333 | 0.00045 | 0.0002833 | extracted int1 |
+| wakeup_loop | at most 20 %FS | 3.333 | 3.333 | 3.333 | 3.333 | extracted int1 |
+| rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.484 | extracted int1 |
+| rewake_glitch_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
+| rewake_sleep_drop | at most 20 ns | 0.68 |  |  | 0.49 | extracted int1 |
+| rewake_sleep_low | at most 0.1 V | 3.128e-06 |  |  | 4.398e-05 | extracted int1 |
+| rewake_second_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
+| bias_current | at least 4.75 and at most 5.25 uA | 5.036 | 4.94 | 4.988 | 5.106 | schematic |
+| bias_sink_current | at least 4.75 and at most 5.25 uA | 4.971 | 4.908 | 4.947 | 5.008 | schematic |
+| bias_current_half | at least 2.375 and at most 2.625 uA | 2.521 | 2.473 | 2.497 | 2.563 | schematic |
+| bias_sink_current_half | at least 2.375 and at most 2.625 uA | 2.489 | 2.459 | 2.478 | 2.506 | schematic |
+| bias_startup | at most 1 us | 0.203 | 0.1959 | 0.2151 | 0.2104 | schematic |
+| bias_off_current | at most 0.2 uA | 4.86e-05 | 3.05e-05 | 0.0001426 | 0.002781 | schematic |
+| sequencer_valid | at least 3.2 and at most 3.45 us | 3.301 | 3.302 | 3.302 | 3.301 | schematic |
+| sequencer_off_current | at most 0.3 uA | 0.0006206 | 0.0004409 | 0.0005952 | 0.00667 | schematic |
+| comp_delay | at most 20 ns | 0.8161 | 1.234 | 1.081 | 0.6319 | schematic |
+| comp_sign | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| comp_offset | at least -15 and at most 15 mV | -10.69 |  |  |  | schematic |
+| clk_nonoverlap12 | at least 1 ns | 2.38 | 3.797 | 3.53 | 1.799 | schematic |
+| clk_nonoverlap21 | at least 1 ns | 2.393 | 3.736 | 3.556 | 1.705 | schematic |
+| clk_gap12 | at least 1 ns | 2.219 | 3.086 | 3.323 | 1.754 | schematic |
+| clk_gap21 | at least 1 ns | 2.227 | 3.028 | 3.341 | 1.641 | schematic |
+| clk_lag1 | at least 2 and at most 4 ns |  |  |  | 3.023 | schematic |
+| clk_lag2 | at least 2 and at most 4 ns |  |  |  | 3.062 | schematic |
+| clk_window | at least 85 ns | 93.65 | 90.77 | 91.04 | 95.04 | schematic |
+| clk_period | at least -0.1 and at most 0.1 ns | 0.04093 | 0.05537 | 0.01402 | 0.0002261 | schematic |
+| clk_strobe | at least 0 and at most 2 ns | 0.1932 | 0.4751 | 0.3585 | 0.1168 | schematic |
+| clk_dac | at most 0 | 0 | 0 | 0 | 0 | schematic |
+| clk_current | at most 25 uA | 22.94 |  |  |  | schematic |
+| clk_current_budget (stretch) | at most 15 uA | 22.94 |  |  |  | schematic |
+| clk_powerdown | at most 0.1 uA |  |  |  | 0.004668 | schematic |
+| clk_off_low | at most 0.1 V | 1.676e-07 | 1.695e-07 | 2.389e-07 | 3.407e-07 | schematic |
+| clk_mode_ph1 | at least 85 ns | 93.83 | 90.72 | 90.91 | 95.2 | schematic |
+| clk_mode_ph2 | at least 85 ns | 93.72 | 90.85 | 90.98 | 94.96 | schematic |
+| clk_mode_off | at most 0.1 V | 3.93e-07 | 2.979e-07 | 7.189e-07 | 6.057e-07 | schematic |
 <!-- results end -->
 
 ## 5 Current
 
 The supply current is counted as VDD plus the current into ibias. The table
-below gives each block's own current from its block bench at tt in 5 MS/s
-mode, and that of the whole modulator from the wakeup and powerdown decks.
-The references' current is reported in both states, and the power-down row
-excludes it.
+below gives each block's own current from its block bench in 5 MS/s mode,
+at tt in operation and at ff_hot in power-down, and that of the whole
+modulator from the wakeup and powerdown decks. The references' current is
+reported in both states, and the power-down row excludes it. The
+switched-capacitor CMFBs draw no static current.
 
 <!-- currents begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Block | State | Corner | Current, mode 0 (uA) |
+|---|---|---|---|
+| OTA1 with its shunts | operation | tt | 80 |
+| OTA2 | operation | tt | 34.9 |
+| comparator and SR latch | operation | tt | 0.44 |
+| clock generator with 200 fF loads | operation | tt | 22.9 |
+| bias, without the 5 uA into ibias | operation | tt | 10 |
+| sequencer, kit cells | operation | tt | 0.255 |
+| whole modulator, VDD and ibias | operation | tt | 151 |
+| references, larger of the two | operation | tt | 18.3 |
+| bias | power-down | ff_hot | 0.00278 |
+| clock generator, clock running | power-down | ff_hot | 0.00467 |
+| sequencer, kit cells | power-down | ff_hot | 0.00661 |
+| whole modulator, VDD and ibias | power-down | ff_hot | 0.0152 |
+| references, larger of the two | power-down | ff_hot | 0.000549 |
 <!-- currents end -->
 
 ## 6 Wake-up
@@ -112,26 +202,104 @@ mode with a +0.5 FS input (wakeup deck).
 
 ## 7 Signal-to-noise-and-distortion
 
-<!-- sndr begin -->
-<!-- sndr end -->
+The SNDR comes from a real-number model of the loop whose parameters are
+simulated at each corner: each OTA's gain across its swing and its output
+limit, each integrator's settling error on its largest step, the noise
+estimates of section 8, the capacitor ratios of the simulated netlists,
+and the offsets of the first integrator and the comparator at three sigma
+of seeded mismatch draws, applied at their worse signs. The tone is
+-6 dBFS at 19.9 kHz in 5 MS/s mode and 9.96 kHz in 2.5 MS/s mode, and the
+SNDR is taken over 65,536 samples with a Hann window. The table below gives
+the figure at each corner with the ideal loop on the same tone, from the
+`.ci/run` on commit 6ce502c.
+
+<!-- model begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise (uV) | kT/C (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 55.0 | 1.52 | 3.77 | 89 | 26 | 9.1 | 11.3 | 52.63 | 52.57 | 53.35 |
+| ss_cold | 55.0 | 1.29 | 21.50 | 83 | 21 | 8.6 | 10.8 | 52.36 | 52.52 | 53.35 |
+| ss_hot | 52.0 | 1.22 | 24.44 | 95 | 27 | 9.7 | 12.3 | 52.24 | 52.81 | 53.35 |
+| ff_hot | 51.8 | 1.51 | 1.25 | 111 | 30 | 12.9 | 11.7 | 52.65 | 52.52 | 53.35 |
+<!-- model end -->
+
+The loop alone gives 53.35 dB on this tone, so the circuit costs 0.5 to 1.1 dB. The
+54 dB stretch goal is out of reach of a one-bit second-order loop at an
+oversampling ratio of 25 at -6 dBFS. The curve of SNDR against input level
+and the output spectra below come from the model with the block figures of
+ss_hot, the corner with the lowest SNDR (make model-sweeps).
+The peak SNDR is 53.9 dB in 5 MS/s mode and 54.6 dB in 2.5 MS/s mode,
+both at -3 dBFS, with the offsets at their worst signs.
 
 ![SNDR against input level](sdm_sndr_level.png)
 
 ![output spectrum](sdm_spectrum.png)
 
+The model agrees with the transistors on the mean output density over the
+same 256 cycles after data-valid, for DC inputs of +-0.5 FS in 5 MS/s
+mode, as the table below shows. The transistor runs simulate the whole
+modulator with the first integrator extracted and the sequencer's logic
+co-simulated.
+
+<!-- agreement begin -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+
+| Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
+|---|---|---|---|---|
+| tt | +0.5 | 191 | 192 | 0.78 |
+| tt | -0.5 | 64 | 65 | 0.78 |
+| ss_cold | +0.5 | 191 | 191 | 0.00 |
+| ss_cold | -0.5 | 64 | 65 | 0.78 |
+| ss_hot | +0.5 | 191 | 192 | 0.78 |
+| ss_hot | -0.5 | 64 | 65 | 0.78 |
+| ff_hot | +0.5 | 192 | 192 | 0.00 |
+| ff_hot | -0.5 | 65 | 65 | 0.00 |
+<!-- agreement end -->
+
 ## 8 Noise
 
-<!-- noise begin -->
-<!-- noise end -->
+The noise figures are estimates. ngspice has no periodic noise analysis
+and its devices are silent in a transient run, so the amplifiers' noise is
+taken from .noise of each OTA in its integration network, integrated from
+fs/65536 to the band edge and referred to the integrator's input, and the
+sampled noise is taken as 4kT/Cs per sample, of which 1/25 falls in the
+band. Folding of the amplifiers' wideband noise by the sampling is not
+included. In 5 MS/s mode at tt the first amplifier gives 89 uV in band,
+mostly flicker noise of its sinks and input pair, and the sampled noise
+26 uV, against 212 mV rms for a -6 dBFS tone. The model adds both as
+Gaussian noise from a seeded generator.
 
 ## 9 Layout
 
-<!-- layout begin -->
-<!-- layout end -->
+The first integrator is drawn in Magic: OTA1 with a common-centroid input
+pair and interdigitated mirrors with dummies, its CMFB, the 20 switches of
+the sampler, DAC, resonator and reset, and a common-centroid array of six
+1 pF cap_mim_m3_1 units ringed by 14 dummies. It measures 218.65 x
+161.82 um (35382 um2), has no DRC error in the kit's KLayout deck or in
+Magic's full rules, and matches its schematic in LVS. Every figure marked
+extracted simulates its capacitance-only extraction. The other blocks are
+simulated from their schematics with estimated wire loads, and the
+sequencer is placed and routed by the kit's OpenROAD flow (41.3 x 41.3 um,
+no route violation, setup and hold slack of 19.50 and 0.63 ns at the slow corner and
+19.86 and 0.155 ns at the fast corner, with a 5 % derate).
 
 ![layout of the first integrator](sdm_int1_layout.png)
 
 ## 10 Not covered
 
-<!-- open begin -->
-<!-- open end -->
+The items below are not covered, or are met with less margin than the
+plan expected. Each open item of the sign-off stands in signoff/pending.
+
+| Item | State |
+|---|---|
+| Layout | only the first integrator is drawn; the other blocks are simulated from their schematics with estimated wire loads, and there is no layout of the whole modulator |
+| Noise | estimates from .noise and kT/C, without the folding of wideband noise by the sampling |
+| Second integrator | leaves 1.3 to 24 % of its largest step at the end of its phase (ss_hot worst); the model applies the figure to every step, which is pessimistic for the smaller ones |
+| First-integrator offset | 2.6 to 4.5 mV one sigma against a 1 mV target; the density rows with mismatch still pass |
+| First-amplifier noise | 83 to 111 uV in band, 2.5 dB over the plan's budget at tt |
+| Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25; the clock generator draws 22.9 uA against 15 uA |
+| Crossings | at ss, 1.62 V, -40 C with fast passives one measured clock period misses its bound by 0.055 ns, set by the bench's time step |
+| Sequencer layout | the flow synthesises the RTL itself (57 cells before buffering), where the simulated netlist has 48; both come from the same RTL |
+| CI time | the sign-off takes about 220 core-minutes against a budget of 200 |
+| Later phase | the sinc decimator and the two-bit quantizer are not part of this design |

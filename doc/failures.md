@@ -144,7 +144,7 @@ with its cause and the fix that was kept.
     at ss_hot in 5 MS/s mode at +0.5 FS it gave 192 ones against 190 at
     2e-3, one more than the comparison allows (15 of the 16 runs agreed,
     with edges within 0.13 ns). The deck stays at 2e-3, and the CI budget
-    is listed as unmet in signoff/pending (README section 7).
+    is listed as unmet in signoff/pending (README section 9).
 
 12. **A period read past its bound at one crossing.** At ss, 1.62 V,
     -40 C with fast passives the clock bench read one ph1 period as
@@ -205,3 +205,20 @@ with its cause and the fix that was kept.
    from .noise is 89 uV at tt, 67.5 dB below a -6 dBFS tone against the
    plan's 70 dB, mostly flicker noise of the sinks (M7) and the input
    pair. The SNDR rows still pass with it.
+
+7. **A planted fault that killed OTA1 stopped the model bench.** The
+   first fault for the model kept OTA1's output devices at the symbol's
+   default length (0.15 um), which leaves the OTA with no gain. The block
+   simulations then found no output range and stopped, and the sign-off
+   counts a fault as caught only when a row's figure fails, not when its
+   bench cannot run. Milder slips of OTA1 (tail, cascode bias, output
+   length) either left the loop above 50 dB, since it keeps 51.7 dB with
+   20 dB of OTA gain, or starved the mirror so that the settling deck
+   could not measure a step. The planted fault now draws one integrating
+   unit per side, so that Cs/Ci from the netlist doubles.
+
+8. **The settling deck rejected a slow integrator.** The first-integrator
+   deck checked that the cycle before the measured step had settled, so a
+   slow OTA stopped the bench instead of giving a large error. Only the
+   step to its held value is checked now, which still catches a swapped
+   DAC level, and the model applies errors of 1 or more as measured.

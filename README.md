@@ -76,9 +76,9 @@ commit b2a7fd1, where every whole-modulator deck simulates the first
 integrator as Magic extracted it from its layout (capacitance only, with
 the fingers of each device joined, section 4) and every other block from
 its schematic; the `.ci/run` on commit 22e0f05, which runs the same decks,
-gave the same figures, and so did the `.ci/run` on commit 6ce502c for
-every figure that both hold. The model's rows come from the run on commit
-6ce502c, with the model fed by block simulations of the schematic blocks
+gave the same figures, and so did the `.ci/run` on commits 6ce502c and
+e0ba6e0 for every figure that they hold. The model's rows come from the
+run on commit e0ba6e0, with the model fed by block simulations of the schematic blocks
 and the extracted first integrator (section 5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). In the 256-cycle density
 runs the sequencer's logic was co-simulated in Icarus (section 3), with its
@@ -126,13 +126,13 @@ listed, with their reasons, in signoff/pending.
 
 The table below holds every row of signoff/sdm.toml at each corner, as the
 worst value over the modes, inputs and samples that the row names, from
-the `.ci/run` on commit 6ce502c. Its source column names the netlist: the
+the `.ci/run` on commit e0ba6e0. Its source column names the netlist: the
 schematic of every block, the same with the first integrator extracted
 (extracted int1), or the model. The sequencer's rows come from its RTL and
 from its routed netlist (section 6).
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -378,13 +378,13 @@ worst combination is the row's figure. The bench also prints the ideal
 loop on the same tone, without and with the resonator.
 
 The table below gives the main block figures in 5 MS/s mode and the SNDR in
-both modes at each corner, from the `.ci/run` on commit 6ce502c (model fed by
+both modes at each corner, from the `.ci/run` on commit e0ba6e0 (model fed by
 the schematic blocks and the extracted first integrator).
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
-| Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise (uV) | kT/C (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
+| Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 55.0 | 1.52 | 3.77 | 89 | 26 | 9.1 | 11.3 | 52.63 | 52.57 | 53.35 |
 | ss_cold | 55.0 | 1.29 | 21.50 | 83 | 21 | 8.6 | 10.8 | 52.36 | 52.52 | 53.35 |
@@ -407,11 +407,11 @@ of its own block simulations at the same corner (gains, limits, capacitor
 ratios, and the offsets of the circuit without mismatch). The model skips
 the decisions that the transistors took between the reset's release and
 the window, which the deck prints, and both count the ones of the same 256
-decisions. The table below gives the `.ci/run` on commit 6ce502c (5 MS/s,
+decisions. The table below gives the `.ci/run` on commit e0ba6e0 (5 MS/s,
 sequencer co-simulated as logic).
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
@@ -432,9 +432,9 @@ ss_hot by default, where the 5 MS/s figure is lowest) and then, for both modes w
 worst signs, the SNDR against the input level, the spectra at -6 dBFS, and
 the 256-cycle density over 40 window starts at +-0.5 FS for each sign
 combination of the measured offsets (design review, finding 5).
-Its run on 2026-12-24 (sources of commit 6ce502c with the model's own
-changes of this commit, model fed by the schematic blocks and the extracted
-first integrator at ss_hot, log in build/model-sweeps.log) gave the results
+Its run on 2026-12-24 (sources of commit 6ce502c, model fed by the
+schematic blocks and the extracted first integrator at ss_hot, whose
+figures the runs on 6ce502c and e0ba6e0 share) gave the results
 below; the curve and the spectra are doc/sdm_sndr_level.png and
 doc/sdm_spectrum.png. The offsets at their worst signs were int1 +9.7 mV
 with the comparator at +12.3 mV in 5 MS/s mode, and +9.7 mV with -12.3 mV
@@ -465,7 +465,7 @@ while running. It fails on any unknown output once `en` has been low, on
 `dvalid` high while the model's integrators are held in reset or before
 the loop has taken a sample out of reset, and on a loop that does not run
 while `dvalid` is high. It prints its failures and unknown outputs, both 0
-in the `.ci/run` on commit 6ce502c.
+in the `.ci/run` on commit e0ba6e0.
 
 The `seq_flow` bench (flow/seq_flow.sh) takes rtl/sdm_seq.sv through the
 kit's stock OpenROAD flow (sky130hd) into its run folder, with the
@@ -478,7 +478,7 @@ fails the run if one is replaced or left unpowered (design failures,
 section 7). The flow synthesises the RTL itself (57 cells before clock,
 port and hold buffers), where scripts/synth_seq.sh gives the 48-cell
 netlist that the decks simulate; both come from the same RTL. The table
-gives the figures of the `.ci/run` on commit 6ce502c.
+gives the figures of the `.ci/run` on commit e0ba6e0.
 
 | Figure | Value |
 |---|---|
@@ -598,41 +598,44 @@ after it, from either mode. Its deck has since been changed to raise `en`
 ## 9 CI time
 
 The table below gives each bench's core-minutes, from
-`scripts/bench_minutes.py`, in the `.ci/run` on commit 6ce502c on 8 cores,
-beside the run on commit 22e0f05 before the model, its agreement, the
-sequencer's bench and flow were added. A command bench is timed from its
-command line to its log, on one thread.
+`scripts/bench_minutes.py`, in the runs of `.ci/run` on 8 cores on commit
+22e0f05, before the model, its agreement, the sequencer's bench and flow
+were added, and on commits 6ce502c and e0ba6e0, which run the same
+benches (e0ba6e0 plants the model's fault in the integrating capacitors
+instead). A command bench is timed from its command line to its log, on
+one thread.
 
-| Bench | Runs | 22e0f05 | 6ce502c | Longest run, 6ce502c (min) |
-|---|---|---|---|---|
-| density | 20 | 105.5 | 94.1 | 5.9 |
-| agreement | 8 | | 45.7 | 6.0 |
-| wakeup | 8 | 29.2 | 22.2 | 3.3 |
-| settling | 4 | 11.9 | 10.3 | 2.8 |
-| rewake | 2 | 9.1 | 6.9 | 3.5 |
-| sequencer | 8 | 8.7 | 6.6 | 0.9 |
-| model | 4 | | 5.5 | 1.5 |
-| comp_offset | 20 | 7.4 | 5.4 | 0.3 |
-| clkgen | 8 | 4.2 | 3.4 | 0.4 |
-| clkgen_mode | 4 | 2.9 | 2.5 | 0.7 |
-| seq_flow | 1 | | 1.2 | 1.2 |
-| clkgen_off | 8 | 1.4 | 1.2 | 0.2 |
-| cmfb | 8 | 1.2 | 1.1 | 0.1 |
-| comp | 4 | 0.9 | 0.7 | 0.2 |
-| powerdown | 2 | 0.3 | 0.2 | 0.1 |
-| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.5 | 0.0 |
-| seq_bench | 1 | | 0.0 | 0.0 |
-| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.1 |
-| all | 131, then 145 | 183.6 | 208.0 | |
+| Bench | Runs | 22e0f05 | 6ce502c | e0ba6e0 | Longest run, e0ba6e0 (min) |
+|---|---|---|---|---|---|
+| density | 20 | 105.5 | 94.1 | 102.5 | 6.5 |
+| agreement | 8 | | 45.7 | 44.0 | 5.7 |
+| wakeup | 8 | 29.2 | 22.2 | 27.1 | 4.0 |
+| settling | 4 | 11.9 | 10.3 | 10.7 | 3.5 |
+| rewake | 2 | 9.1 | 6.9 | 9.9 | 5.1 |
+| sequencer | 8 | 8.7 | 6.6 | 8.8 | 1.2 |
+| comp_offset | 20 | 7.4 | 5.4 | 7.0 | 0.4 |
+| model | 4 | | 5.5 | 5.5 | 1.5 |
+| clkgen | 8 | 4.2 | 3.4 | 4.6 | 0.6 |
+| clkgen_mode | 4 | 2.9 | 2.5 | 2.9 | 0.8 |
+| clkgen_off | 8 | 1.4 | 1.2 | 1.5 | 0.2 |
+| seq_flow | 1 | | 1.2 | 1.4 | 1.4 |
+| cmfb | 8 | 1.2 | 1.1 | 1.3 | 0.2 |
+| comp | 4 | 0.9 | 0.7 | 0.9 | 0.2 |
+| powerdown | 2 | 0.3 | 0.2 | 0.2 | 0.1 |
+| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.5 | 0.6 | 0.0 |
+| seq_bench | 1 | | 0.0 | 0.0 | 0.0 |
+| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.1 |
+| all | 131, then 145 | 183.6 | 208.0 | 229.1 | |
 
-The whole of `.ci/run` on commit 6ce502c took 1885 s on 8 cores, and the
-shell's `time` gave 219 minutes of user and 2.1 of system time, the
-sign-off's DRC, LVS, extraction, planted faults and the project's tests
-included. That is over the budget of 4 core-minutes for each 256-cycle run
-and 200 for the whole `.ci/run`, and it stands in signoff/pending as
-ci_budget. The 28 runs of 256 cycles take 140 of the 208 core-minutes of
-simulation. Three ways to cut them were tried: the join of the extracted
-fingers (kept), and reltol = 5e-3 and 3e-3 in the co-simulated deck
-(dropped, section 3). The density decks took 15 % longer on 22e0f05 than
-on b2a7fd1 and 11 % less on 6ce502c, with one measure added, so the
-machine's load moves these figures by as much as a change of the decks.
+The whole of `.ci/run` on commit e0ba6e0 took 2046 s on 8 cores and
+ended SIGNOFF PASS for both configurations; the shell's `time` gave 242
+minutes of user and 2.3 of system time, the sign-off's DRC, LVS,
+extraction, planted faults and the project's tests included (on 6ce502c,
+1885 s and 221 minutes). That is over the budget of 4 core-minutes for
+each 256-cycle run and 200 for the whole `.ci/run`, and it stands in
+signoff/pending as ci_budget. The 28 runs of 256 cycles take 147 of the
+229 core-minutes of simulation. Three ways to cut them were tried: the
+join of the extracted fingers (kept), and reltol = 5e-3 and 3e-3 in the
+co-simulated deck (dropped, section 3). The same density decks took 9 %
+longer on e0ba6e0 than on 6ce502c, so the machine's load moves these
+figures by as much as a change of the decks.

@@ -78,7 +78,7 @@ kit output drivers; every other transistor figure has every cell on
 transistors.
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ reported in both states, and the power-down row excludes it. The
 switched-capacitor CMFBs draw no static current.
 
 <!-- currents begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
 | Block | State | Corner | Current, mode 0 (uA) |
 |---|---|---|---|
@@ -211,12 +211,12 @@ of seeded mismatch draws, applied at their worse signs. The tone is
 -6 dBFS at 19.9 kHz in 5 MS/s mode and 9.96 kHz in 2.5 MS/s mode, and the
 SNDR is taken over 65,536 samples with a Hann window. The table below gives
 the figure at each corner with the ideal loop on the same tone, from the
-`.ci/run` on commit 6ce502c.
+`.ci/run` on commit e0ba6e0.
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
-| Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise (uV) | kT/C (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
+| Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 55.0 | 1.52 | 3.77 | 89 | 26 | 9.1 | 11.3 | 52.63 | 52.57 | 53.35 |
 | ss_cold | 55.0 | 1.29 | 21.50 | 83 | 21 | 8.6 | 10.8 | 52.36 | 52.52 | 53.35 |
@@ -224,12 +224,13 @@ the figure at each corner with the ideal loop on the same tone, from the
 | ff_hot | 51.8 | 1.51 | 1.25 | 111 | 30 | 12.9 | 11.7 | 52.65 | 52.52 | 53.35 |
 <!-- model end -->
 
-The loop alone gives 53.35 dB on this tone, so the circuit costs 0.5 to 1.1 dB. The
-54 dB stretch goal is out of reach of a one-bit second-order loop at an
+The loop alone gives 53.35 dB on this tone, so the circuit costs 0.5 to
+1.1 dB. The 54 dB stretch goal is out of reach of a one-bit second-order loop at an
 oversampling ratio of 25 at -6 dBFS. The curve of SNDR against input level
 and the output spectra below come from the model with the block figures of
-ss_hot, the corner with the lowest SNDR (make model-sweeps).
-The peak SNDR is 53.9 dB in 5 MS/s mode and 54.6 dB in 2.5 MS/s mode,
+ss_hot, the corner with the lowest SNDR in 5 MS/s mode (make model-sweeps);
+in 2.5 MS/s mode the lowest, 52.52 dB at ss_cold and ff_hot, lies within
+0.3 dB of ss_hot's. The peak SNDR is 53.9 dB in 5 MS/s mode and 54.6 dB in 2.5 MS/s mode,
 both at -3 dBFS, with the offsets at their worst signs.
 
 ![SNDR against input level](sdm_sndr_level.png)
@@ -243,7 +244,7 @@ modulator with the first integrator extracted and the sequencer's logic
 co-simulated.
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 6ce502c -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
@@ -301,5 +302,5 @@ plan expected. Each open item of the sign-off stands in signoff/pending.
 | Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25; the clock generator draws 22.9 uA against 15 uA |
 | Crossings | at ss, 1.62 V, -40 C with fast passives one measured clock period misses its bound by 0.055 ns, set by the bench's time step |
 | Sequencer layout | the flow synthesises the RTL itself (57 cells before buffering), where the simulated netlist has 48; both come from the same RTL |
-| CI time | the sign-off takes about 220 core-minutes against a budget of 200 |
+| CI time | `.ci/run` takes about 240 core-minutes against a budget of 200 |
 | Later phase | the sinc decimator and the two-bit quantizer are not part of this design |

@@ -198,8 +198,9 @@ with its cause and the fix that was kept.
    against the plan's 1 mV, so |mean| + 3 sigma is 8.6 to 14.7 mV. The
    input pair holds its 60 um2 per device; the mirrors and sinks behind
    it add the rest. The density_mismatch row still passes on its five
-   samples, and the model's 40-window run records the windows that fail
-   with the measured offset.
+   samples, but with the three-sigma offsets at ss_hot the model's run
+   over 40 window starts (make model-sweeps) put 106 of 320 windows in
+   5 MS/s mode and 118 in 2.5 MS/s mode over 2 %FS, at up to 3.13 %FS.
 
 6. **OTA1's noise is 2.5 dB over its budget.** The in-band noise of OTA1
    from .noise is 89 uV at tt, 67.5 dB below a -6 dBFS tone against the

@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import model_bench  # noqa: E402
 import run_model  # noqa: E402
 
 DECK = ROOT / "benches" / "density_cosim.sp"
@@ -98,17 +99,6 @@ def run_transistors(folder, header, netlist):
 # Model run
 # -----------------------------------------------------------------------------
 
-def run_block_params(folder):
-    """Block simulations at the corner, DC figures only."""
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_params.py"),
-                             "--out", str(folder), "--dc-only"],
-                            capture_output=True, text=True)
-    (folder / "model_params.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"block simulations failed (exit {result.returncode})")
-    return folder / "params_m0.txt"
-
-
 def density_diff_pct(ones_model, ones_transistors, cycles=CYCLES):
     """Difference of two mean densities over the same window, in %FS."""
     for ones in (ones_model, ones_transistors):
@@ -139,12 +129,13 @@ def main(argv=None):
         return 2
 
     try:
-        params = run_block_params(folder / "model")
+        model_bench.block_simulations(folder / "model", "--dc-only")
+        params = folder / "model" / "params_m0.txt"
         transistors = run_transistors(folder / "transistors", header, netlist)
         skip = int(transistors["skip"])
         model = run_model.density(params, folder / "model", dc_v=vin * vref,
                                   cycles=CYCLES, skip=skip)
-    except (BenchError, RuntimeError, ValueError, OSError) as error:
+    except (BenchError, model_bench.BenchError, RuntimeError, ValueError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 

@@ -66,6 +66,30 @@ def offset_cases():
 
 
 # -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def block_simulations(folder, *flags):
+    """Runs model_params.py into FOLDER, logs it there and returns its output."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    blocks = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_params.py"),
+                             "--out", str(folder), *flags], capture_output=True, text=True)
+    (Path(folder) / "model_params.log").write_text(blocks.stdout + blocks.stderr)
+    if blocks.returncode != 0:
+        raise BenchError(f"block simulations failed (exit {blocks.returncode})")
+    return blocks.stdout
+
+
+def offset_sndr(params, build, folder, prefix=""):
+    """SNDR for each sign combination of the offsets, and each signed file."""
+    figures, files = {}, {}
+    for label, signs in offset_cases():
+        files[label] = signed_copy(params, signs, Path(folder) / f"{prefix}{label}.txt")
+        figures[label] = run_model.sndr(files[label], build)["sndr_db"]
+    return figures, files
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -78,26 +102,21 @@ def main(argv=None):
         print("model_bench: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    blocks = subprocess.run([sys.executable, str(ROOT / "scripts" / "model_params.py"),
-                             "--out", str(folder)], capture_output=True, text=True)
-    (folder / "model_params.log").write_text(blocks.stdout + blocks.stderr)
-    if blocks.returncode != 0:
-        print(blocks.stdout + blocks.stderr, file=sys.stderr)
-        print(f"model_bench: block simulations failed (exit {blocks.returncode})",
-              file=sys.stderr)
+    try:
+        print(block_simulations(folder), end="")
+    except BenchError as error:
+        print((folder / "model_params.log").read_text(), file=sys.stderr)
+        print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    print(blocks.stdout, end="")
 
     try:
         build = folder / "model"
         for mode, figure in MODES.items():
-            params = folder / f"params_m{mode}.txt"
-            figures = {}
-            for label, signs in offset_cases():
-                signed = signed_copy(params, signs, folder / f"params_m{mode}_{label}.txt")
-                figures[label] = run_model.sndr(signed, build)["sndr_db"]
+            figures, _ = offset_sndr(folder / f"params_m{mode}.txt", build, folder,
+                                     f"params_m{mode}_")
+            for label, value in figures.items():
                 print(f"sndr_m{mode}_{label.replace('+', 'p').replace('-', 'n')}_db "
-                      f"= {figures[label]:.2f}")
+                      f"= {value:.2f}")
             label, value = measure.worst(figures)
             print(f"# mode {mode}: worst offset signs {label}")
             print(f"{figure} = {value:.2f}")

@@ -28,11 +28,8 @@ DENSITY_LIMIT_PCT = 2.0
 
 def worst_signs(params, build, out):
     """The offset signs that give the lowest SNDR at -6 dBFS, as a file."""
-    figures, files = {}, {}
     Path(out).mkdir(parents=True, exist_ok=True)
-    for label, signs in model_bench.offset_cases():
-        files[label] = model_bench.signed_copy(params, signs, Path(out) / f"{label}.txt")
-        figures[label] = run_model.sndr(files[label], build)["sndr_db"]
+    figures, files = model_bench.offset_sndr(params, build, out)
     label, _ = measure.worst(figures)
     return files[label], label
 

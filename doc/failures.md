@@ -218,8 +218,9 @@ with its cause and the fix that was kept.
    could not measure a step. The planted fault now draws one integrating
    unit per side, so that Cs/Ci from the netlist doubles.
 
-8. **The settling deck rejected a slow integrator.** The first-integrator
-   deck checked that the cycle before the measured step had settled, so a
-   slow OTA stopped the bench instead of giving a large error. Only the
+8. **The settling figure was refused for a slow integrator.** The model's
+   block script checked that the cycle before the measured step had
+   settled, so a slow OTA stopped the bench instead of giving a large
+   error. Only the
    step to its held value is checked now, which still catches a swapped
    DAC level, and the model applies errors of 1 or more as measured.

@@ -2,9 +2,11 @@
 * density.inc          256-cycle mean output density for a DC input
 * =============================================================================
 * The modulator wakes from power-down; the window opens at the first ph2
-* rise after dvalid and spans exactly 256 sample periods, so the mean of
-* dout over it counts the ones. The wake-up edges are printed in ns after
-* en, to compare one view or solver setting with another.
+* rise after dvalid and spans exactly 256 sample periods. dout is read once
+* in each of its ph2 phases, at the fall of ph2, where the decision that the
+* DAC uses is settled, so the window holds 256 whole decisions. The wake-up
+* edges are printed in ns after en, to compare one view or solver setting
+* with another.
 
 .param ten   = 0.25u
 .param tper  = {200n*(1+mode)}
@@ -36,14 +38,21 @@ let valid_us  = (tvalid - ten)*1e6
 meas tran twin when v(xdut.ph2)=$&half rise=1 td=$&tvalid
 meas tran tlast when v(xdut.ph2)=$&half rise=257 td=$&tvalid
 let period_error_ns = ((tlast - twin)/256 - 200e-9*(1 + mode))*1e9
-* decisions taken between the reset's release and the window, which the
-* model's agreement bench skips
+* decisions strobed between the reset's release and the window's first,
+* which the model skips
 meas tran tdecide when v(xdut.ph1)=$&half rise=1 td=$&trst
-let skip = floor((twin - tdecide)/(200e-9*(1 + mode))) + 1
+let skip = floor((twin - tdecide)/(200e-9*(1 + mode)))
 
 * count of ones
-meas tran dmean avg v(dout) from=$&twin to=$&tlast
-let ones    = floor(dmean/v(vdd)[0]*256 + 0.5)
+* The 256 reads would print a line each, so their output is dropped; a
+* read that finds no edge still reports its failure on stderr.
+let ones = 0
+let cycle = 1
+while cycle le 256
+  meas tran decision find v(dout) when v(xdut.ph2)=$&half fall=$&cycle td=$&twin > /dev/null
+  let ones  = ones + (decision gt half)
+  let cycle = cycle + 1
+end
 let density = 2*ones/256 - 1
 let error   = abs(density - vin)*100
 

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 # =============================================================================
-# agreement.py          model against transistors on one DC input
+# agreement.py          model against the density run's transistors
 # =============================================================================
-"""Mean density of the transistors and of the model at one corner and DC input."""
+"""Post script of the density bench: the model, closed-loop on its own
+decisions, over the same 256 decisions as the transistors of the run."""
 
-import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,11 +16,18 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import run_model  # noqa: E402
 
-DECK = ROOT / "benches" / "density_cosim.sp"
 CYCLES = 256
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"failed!|unable to open", re.I)
+
+# The run's deck includes its cells after the corner's model lines.
+CELLS_LINE = re.compile(r"^\.include\s+\"?cells\.spice\"?\s*$", re.I)
+# The density run's own conditions; the model's decks set the mode themselves.
+CONDITIONS = re.compile(r"^\.param\s+(mode|vin)\s*=", re.I)
+# OTA1 is flattened into the extracted first integrator, so the run's cells
+# do not hold it alone, as the model's gain and offset decks need it.
+SCHEMATICS = {"sdm_ota1": ROOT / "build" / "cells" / "sdm_ota1.spice"}
 
 
 class BenchError(Exception):
@@ -29,39 +35,8 @@ class BenchError(Exception):
 
 
 # -----------------------------------------------------------------------------
-# Transistor run
+# Density run
 # -----------------------------------------------------------------------------
-
-INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.I)
-
-
-def inlined(path, parents=()):
-    """Lines of a deck with $ROOT filled in and the project's includes read
-    in, since d_cosim's arguments and nested includes need the path itself."""
-    path = Path(path)
-    if path in parents:
-        raise BenchError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.replace("$ROOT", str(ROOT))
-        match = INCLUDE.match(line)
-        if match:
-            lines += inlined(Path(match.group(1)), (*parents, path))
-        else:
-            lines.append(line)
-    return lines
-
-
-def transistor_deck(header, netlist, deck=DECK):
-    """The co-simulated density deck with the corner's header and cells."""
-    body = inlined(deck)
-    if not body or not body[0].startswith("*"):
-        raise BenchError(f"{deck}: no title line")
-    lines = ["* agreement: whole modulator on transistors, sequencer co-simulated as logic",
-             f".include {header}",
-             f".include {netlist}"]
-    return "\n".join(lines + body[1:]) + "\n"
-
 
 def read_figures(text, names):
     """The named 'name = value' lines of a log; a missing or garbled one fails."""
@@ -82,17 +57,30 @@ def read_figures(text, names):
     return found
 
 
-def run_transistors(folder, header, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "transistors.sp"
-    deck.write_text(transistor_deck(header, netlist))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "transistors.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}")
-    return read_figures(log, ["ones", "skip", "valid_us"])
+def run_header(deck):
+    """The model lines, temperature and parameters of the run's own deck,
+    from below its title to the include of its cells."""
+    lines = deck.splitlines()
+    ends = [index for index, line in enumerate(lines) if CELLS_LINE.match(line.strip())]
+    if len(ends) != 1:
+        raise BenchError(f"the run's deck includes cells.spice {len(ends)} times, not once")
+    header = [line for line in lines[1:ends[0]] if not CONDITIONS.match(line.strip())]
+    if not any(line.lower().startswith(".temp") for line in header):
+        raise BenchError("the run's deck sets no temperature before its cells")
+    return "\n".join(header) + "\n"
+
+
+def model_netlist(cells, schematics=SCHEMATICS):
+    """The run's cells with each block that the model's decks need and the run
+    does not hold."""
+    defined = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
+    parts = [cells]
+    for name, path in schematics.items():
+        if name.lower() not in defined:
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist; run make cells")
+            parts.append(path.read_text())
+    return "\n".join(parts)
 
 
 # -----------------------------------------------------------------------------
@@ -111,42 +99,45 @@ def density_diff_pct(ones_model, ones_transistors, cycles=CYCLES):
 # Main
 # -----------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        seed = os.environ["SIGNOFF_SEED"]
         vin = float(os.environ["SIGNOFF_VIN"])
         mode = float(os.environ["SIGNOFF_MODE"])
         vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
     except (KeyError, ValueError) as error:
         print(f"agreement: missing or garbled setting {error}", file=sys.stderr)
         return 2
-    if mode != 0:
-        print("agreement: the model's agreement is judged at 5 MS/s only", file=sys.stderr)
-        return 2
+
+    # The model_agreement row holds the 5 MS/s runs without mismatch; the
+    # model's offsets are those of the circuit without mismatch.
+    if seed or mode != 0:
+        print(f"agreement: no model run for mode {mode:g}"
+              + (f", mismatch sample {seed}" if seed else ""), file=sys.stderr)
+        return 0
 
     try:
-        model_bench.block_simulations(folder / "model", "--dc-only")
-        params = folder / "model" / "params_m0.txt"
-        transistors = run_transistors(folder / "transistors", header, netlist)
-        skip = int(transistors["skip"])
-        model = run_model.density(params, folder / "model", dc_v=vin * vref,
-                                  cycles=CYCLES, skip=skip)
-    except (BenchError, model_bench.BenchError, RuntimeError, ValueError, OSError) as error:
+        transistors = read_figures((folder / "run.log").read_text(), ["ones", "skip"])
+        build = folder / "model"
+        build.mkdir(exist_ok=True)
+        header = build / "header.spice"
+        netlist = build / "cells.spice"
+        header.write_text(run_header((folder / "run.sp").read_text()))
+        netlist.write_text(model_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+        os.environ["SIGNOFF_HEADER"] = str(header)
+        os.environ["SIGNOFF_NETLIST"] = str(netlist)
+        model_bench.block_simulations(build, "--dc-only")
+        model = run_model.density(build / "params_m0.txt", build, dc_v=vin * vref,
+                                  cycles=CYCLES, skip=int(transistors["skip"]))
+        diff = density_diff_pct(model["ones"], transistors["ones"])
+    except (BenchError, model_bench.BenchError, RuntimeError, ValueError, OSError,
+            KeyError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
-    ones_model = model["ones"]
-    ones_transistors = transistors["ones"]
-    print(f"ones_transistors = {ones_transistors:.0f}")
-    print(f"ones_model = {ones_model:.0f}")
-    print(f"skip = {skip}")
-    print(f"density_transistors = {2 * ones_transistors / CYCLES - 1:.6f}")
-    print(f"density_model = {2 * ones_model / CYCLES - 1:.6f}")
-    print(f"density_diff_pct = {density_diff_pct(ones_model, ones_transistors):.4f}")
+    print(f"model_ones = {model['ones']}")
+    print(f"model_diff_pct = {diff:.4f}")
     return 0
 
 

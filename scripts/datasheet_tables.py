@@ -13,7 +13,8 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CONFIGS = ("signoff/sdm.limits.toml", "signoff/sdm.toml")
-SOURCES = {"model": "model (extracted int1)", "agreement": "model and extracted int1",
+# by figure, else by bench
+SOURCES = {"model": "model (extracted int1)", "density.model_diff_pct": "model and extracted int1",
            "seq_bench": "RTL", "seq_flow": "routed netlist"}
 # benches whose decks hold the first integrator, which they simulate extracted
 EXTRACTED = ("settling", "density", "wakeup", "powerdown", "rewake")
@@ -106,6 +107,8 @@ def read_values(path):
 
 def source(spec, netlist):
     bench = spec["figure"].split(".")[0]
+    if spec["figure"] in SOURCES:
+        return SOURCES[spec["figure"]]
     if bench in EXTRACTED and netlist == "schematic":
         return "extracted int1"
     return SOURCES.get(bench, netlist)
@@ -202,15 +205,14 @@ def agreement_table(spec_folder):
              "|---|---|---|---|---|"]
     for corner in CORNERS:
         for vin in ("0.5", "-0.5"):
-            runs = [run for run in Path(spec_folder, "agreement").glob(f"{corner}_mode_*_vin_{vin}")
+            runs = [run for run in Path(spec_folder, "density").glob(f"{corner}_mode_*_vin_{vin}")
                     if float(run.name.split("_mode_")[1].split("_")[0]) == 0]
             if len(runs) != 1:
-                raise ValueError(f"{len(runs)} agreement runs at {corner}, {vin} FS")
-            log = runs[0] / "command.log"
+                raise ValueError(f"{len(runs)} density runs at {corner}, 5 MS/s, {vin} FS")
             lines.append(f"| {corner} | {float(vin):+.1f} | "
-                         f"{log_figure(log, 'ones_transistors'):.0f} | "
-                         f"{log_figure(log, 'ones_model'):.0f} | "
-                         f"{log_figure(log, 'density_diff_pct'):.2f} |")
+                         f"{log_figure(runs[0] / 'run.log', 'ones'):.0f} | "
+                         f"{log_figure(runs[0] / 'post.log', 'model_ones'):.0f} | "
+                         f"{log_figure(runs[0] / 'post.log', 'model_diff_pct'):.2f} |")
     return "\n".join(lines)
 
 

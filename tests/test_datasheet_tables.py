@@ -63,6 +63,18 @@ def test_table_names_each_corner_and_source():
     assert lines[4].endswith("| not run |")
 
 
+def test_density_rows_name_the_extracted_integrator_or_the_model():
+    error = {"name": "density", "figure": "density.density_error_pct", "max": 2}
+    agreement = {"name": "model_agreement", "figure": "density.model_diff_pct", "max": 2}
+    assert tables.source(error, "schematic") == "extracted int1"
+    assert tables.source(agreement, "schematic") == "model and extracted int1"
+
+
+def test_agreement_table_needs_every_corner():
+    with pytest.raises((ValueError, OSError)):
+        tables.agreement_table(CASES / "spec")
+
+
 def test_marked_table_is_replaced_once():
     text = "head\n<!-- results begin -->\nold\n<!-- results end -->\ntail\n"
     assert tables.replace_marked(text, "results", "new") == (

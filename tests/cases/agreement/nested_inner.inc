@@ -1,2 +1,0 @@
-* inner include
-.model cosim d_cosim sim_args=["$ROOT/build/x.vvp"]

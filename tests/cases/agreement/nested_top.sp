@@ -1,4 +1,0 @@
-* nested include test deck
-.include $ROOT/tests/cases/agreement/nested_inner.inc
-vsource a 0 1
-.end

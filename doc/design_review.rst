@@ -10,10 +10,12 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the requirements and the plan, and again later from the plan and the
-specification alone. The table lists each failing case that held for the
-plan, its severity, the fix, and the test or run that covers it. The last
-column says whether that test has run on the circuit, in the run of
-.ci/run on commit e9fb029 unless it names another run. Runs up to that
+specification alone. The complete circuit was then read and measured, and
+the plan's change after it reviewed once more; those findings are the rows
+from the offset figures of 20 draws on. The table lists each failing case
+that held for the plan, its severity, the fix, and the test or run that
+covers it. The last column says whether that test has run on the
+circuit, in the run of .ci/run on commit e9fb029 unless it names another run. Runs up to that
 commit are of the schematic; from commit b2a7fd1 on, every deck simulates
 the extracted first integrator.
 
@@ -300,3 +302,111 @@ the extracted first integrator.
      - Every register of sdm_seq is cleared asynchronously by en.
      - Planted fault seq_valid_clear against the seq_bench row.
      - Run by hand on a patched copy: 55 failures and 5999 unknown outputs.
+   * - OTA1's offset figures come from one seed's 20 draws, whose sigma
+       (2.8 to 2.9 mV) is 40 % above that of 200 draws (2.08 mV).
+     - misstates the SNDR and density margins
+     - At least 200 seeded draws a corner, or a method that fits CI and
+       agrees with them, applied at three sigma at the worse sign.
+     - The model bench's offsets; make model-sweeps rerun with them.
+     - Open. Not built yet.
+   * - OTA1's three-sigma offset (6.2 to 6.5 mV) is twice the plan's
+       3 mV, and 89 % of its variance is in the mirrors and sinks.
+     - blocks density with mismatch beyond about 2 sigma
+     - OTA1 chopped at half the sample rate, flipped after ph2d falls and
+       before ph1 rises.
+     - A project row on int1's chopped offset (at most 3 mV), a row on x1
+       settled at the end of ph1, the window-start sweep.
+     - Open. Not built yet.
+   * - The drawn input pair's dummies sit in their own diffusion islands,
+       an unseen stress offset of about 3.4 mV.
+     - adds an offset that no simulation sees
+     - Dummies on the shared diffusion; sa and sb written into the
+       extracted netlist from the drawn diffusion.
+     - A row on the extracted integrator's offset without mismatch (at
+       most 0.5 mV at tt) and a planted split-dummy layout fault.
+     - Open. Not built yet.
+   * - The capacitor array is not common-centroid for each side's Cs/Ci,
+       the summing-node tracks differ, and g is 7 % above the schematic's.
+     - degrades matching; the model's g misses the drawing
+     - One centroid for each side's Cs and Ci, summing nodes routed as a
+       shielded pair, g taken from the extraction.
+     - LVS, the extracted offset row and the model's netlist figures.
+     - Open. Not built yet.
+   * - The second integrator's settling deck steps x2 by 0.78 V where the
+       loop's largest step is about 0.5 V, and the model's b2 is a quarter
+       weak for it.
+     - misstates the model
+     - The deck's step from the loop's largest; OTA2 at about 1.5 times
+       its bias.
+     - A project row on int2's settling on that step (at most 1 %).
+     - Open. Not built yet.
+   * - CI repeats 8 long runs: the agreement bench ran its own copy of the
+       density deck at the same corners and inputs. The clock generator is
+       43 % of a long run's CPU.
+     - blocks landings on a 2-core machine
+     - The agreement from the density run by a post script (the locked
+       row reads density.model_diff_pct); a clock generator with fewer
+       devices.
+     - The core-minutes of .ci/run, recorded in the README.
+     - Run in part on commit dbc4c37: the agreement comes from the density
+       runs and the 8 repeated runs are gone (README section 9). The clock
+       generator is not rebuilt yet, and ci_budget stays in
+       signoff/pending.
+   * - The crossing period miss is set by the bench's 0.2 ns step.
+     - could hide a real period error
+     - The period measured so that the step does not set it.
+     - make crossings rerun.
+     - Open. crossing_clk_period stays in signoff/pending.
+   * - The density window split a decision at each end: the deck averaged
+       dout from the ph2 rise that opens the window, while dout changes at
+       the strobe about 100 ns later.
+     - could give a false density or agreement figure by one count
+     - dout read once a period at the fall of ph2, where the decision that
+       the DAC uses is settled; the model skips the decisions before the
+       window's first.
+     - The density rows and model_agreement from the same counted
+       decisions.
+     - Run on commit dbc4c37.
+   * - A post script runs after every run of its deck, the mismatch samples
+       and 2.5 MS/s runs included, has no header file of its own, and voids
+       its run when it fails.
+     - could turn the long runs red
+     - The figure computed only for the 5 MS/s runs without mismatch, with
+       nothing printed elsewhere; the block figures simulated with the model
+       lines of the run's own deck.
+     - model_agreement and the density rows from one run each; tests of
+       the header and netlist that the post script builds.
+     - Run on commit dbc4c37.
+   * - The lock changes before the work that prints the new figure, and
+       counting whole decisions can move the worst mismatch sample past
+       2 %FS.
+     - could leave landings red
+     - The changed lock is copied at once and the row listed in
+       signoff/pending until it is met; a sample that moves past the limit
+       is listed with its figures.
+     - signoff lock in every landing; density_mismatch.
+     - Run on commit dbc4c37.
+   * - OTA1 is busy in both phases, so correlated double sampling has no
+       free phase and a chopper's flip disturbs x1 where int2 samples it.
+     - an offset fix that cannot work as first written
+     - Chopping only, flipped in the gap after ph2d falls and before ph1
+       rises.
+     - The settling row in both chopper states, and a row on x1 at the end
+       of ph1 (at most 0.1 %).
+     - Open. Not built yet.
+   * - Removing the 8 repeated runs leaves about 202 core-minutes, and
+       200-draw offsets at every corner would add 40 to 120 more.
+     - nothing lands on 2 cores
+     - CI at most 180 core-minutes once the clock generator is rebuilt;
+       offsets in CI by the operating-point method, with 200-draw
+       populations as make targets.
+     - The README's CI table.
+     - Open. ci_budget stays in signoff/pending.
+   * - Neither the schematic nor Magic's extraction carries sa and sb, so
+       a row meant to guard the drawing's stress cannot see it.
+     - a row that passes while the layout is wrong
+     - sa and sb written into the extracted netlist from the drawn
+       diffusion, the row measured with the chopper held, a planted
+       split-dummy fault.
+     - The extracted offset row and its planted fault.
+     - Open. Not built yet.

@@ -59,7 +59,7 @@ The sources are laid out as follows.
 | rtl/ | the wake-up sequencer sdm_seq in SystemVerilog |
 | model/ | the real-number model of the modulator in SystemVerilog, and the top level that runs it |
 | flow/ | the sequencer's settings, constraints and script for the kit's OpenROAD flow |
-| scripts/ | synthesis of the sequencer onto sky130_fd_sc_hd cells as a SPICE netlist, the model's block simulations, runs, SNDR and sweeps, the agreement bench, the comparison of density runs, the join of extracted fingers, the plots, the datasheet's tables, the core-minutes of a sign-off run |
+| scripts/ | synthesis of the sequencer onto sky130_fd_sc_hd cells as a SPICE netlist, the model's block simulations, runs, SNDR and sweeps, the density bench's comparison of the model with the transistors, the comparison of density runs, the join of extracted fingers, the plots, the datasheet's tables, the core-minutes of a sign-off run |
 | benches/ | ngspice decks, one per figure group, the model's block decks in benches/model, and the co-simulated view of the sequencer |
 | signoff/ | sign-off configurations (the modulator, and the drawn first integrator), the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, which CI does not run |
@@ -77,8 +77,11 @@ integrator as Magic extracted it from its layout (capacitance only, with
 the fingers of each device joined, section 4) and every other block from
 its schematic; the `.ci/run` on commit 22e0f05, which runs the same decks,
 gave the same figures, and so did the `.ci/run` on commits 6ce502c and
-e0ba6e0 for every figure that they hold. The model's rows come from the
-run on commit e0ba6e0, with the model fed by block simulations of the schematic blocks
+e0ba6e0 for every figure that they hold. The 256-cycle density figures and
+the model's agreement come from the run on commit dbc4c37, whose deck counts
+the 256 decisions of the window rather than averaging dout over it
+(section 5); every other figure of that run is the same as on e0ba6e0. The
+model's rows come from the runs on commits e0ba6e0 and dbc4c37, with the model fed by block simulations of the schematic blocks
 and the extracted first integrator (section 5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). In the 256-cycle density
 runs the sequencer's logic was co-simulated in Icarus (section 3), with its
@@ -90,13 +93,13 @@ it has no extracted figure.
 |---|---|---|---|---|---|
 | SNDR, 5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.24 dB | ss_hot |
 | SNDR, 2.5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.52 dB | ss_cold and ff_hot |
-| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt, ss_cold at -0.5 FS, ss_hot |
+| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt, ss_cold and ss_hot |
 | First-OTA DC gain | at least 45 dB | 51.8 dB | ff_hot, mode 0 | block bench | |
 | First-OTA phase margin in its integration network | at least 60 deg | 64.9 deg | ss_cold, mode 0 | block bench | |
 | Second-OTA phase margin in its integration network | at least 60 deg | 75.3 deg | tt, mode 0 | block bench | |
 | First-integrator settling error, 5 MS/s (judged on the extracted layout) | at most 0.1 % | 0.0016 % | tt | 0.0044 % | ss_cold |
-| 256-cycle density error, +-0.5 FS, tt, both modes | at most 2 %FS | 0.78 %FS | tt, mode 0, +0.5 FS | 0.78 %FS | tt, +0.5 FS, both modes |
-| 256-cycle density error, +-0.5 FS, 5 MS/s, every corner | at most 2 %FS | 0.78 %FS | tt, ss_hot and ff_hot | 1.56 %FS | ss_hot, +0.5 FS |
+| 256-cycle density error, +-0.5 FS, tt, both modes | at most 2 %FS | 0.78 %FS | tt, mode 0, +0.5 FS | 0.78 %FS | tt, +0.5 FS in both modes, -0.5 FS at 2.5 MS/s |
+| 256-cycle density error, +-0.5 FS, 5 MS/s, every corner | at most 2 %FS | 0.78 %FS | tt, ss_hot and ff_hot | 0.78 %FS | every corner |
 | 256-cycle density error with mismatch, 5 samples | at most 2 %FS | 1.56 %FS | tt, +0.5 FS, sample 4 | 1.56 %FS | tt, +0.5 FS, sample 2 |
 | Enable to data-valid | at most 4 us | 3.25 us | ss_cold, mode 1 | 3.252 us | ss_cold, mode 0 |
 | First-OTA output common mode at data-valid | at most 10 mV | 5.5 mV | tt, mode 0 | 4.9 mV | ss_cold, mode 1 |
@@ -126,13 +129,13 @@ listed, with their reasons, in signoff/pending.
 
 The table below holds every row of signoff/sdm.toml at each corner, as the
 worst value over the modes, inputs and samples that the row names, from
-the `.ci/run` on commit e0ba6e0. Its source column names the netlist: the
+the `.ci/run` on commit dbc4c37. Its source column names the netlist: the
 schematic of every block, the same with the first integrator extracted
 (extracted int1), or the model. The sequencer's rows come from its RTL and
 from its routed netlist (section 6).
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -146,7 +149,7 @@ from its routed netlist (section 6).
 | ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
 | settling | at most 0.1 % | 0.003332 | 0.004393 | 0.002702 | 0.004364 | extracted int1 |
 | density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
-| density | at most 2 %FS | 0.7812 | 0.7812 | 1.562 | 0.7812 | extracted int1 |
+| density | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1 |
 | density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
 | data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
 | cm1_wakeup | at most 10 mV | 2.865 | 4.903 | 2.466 | 0.3362 | extracted int1 |
@@ -288,6 +291,12 @@ mismatch samples were not run). The deck stays at reltol = 2e-3.
 | ff_hot | 1 | +0.5 | -0.10 | +0.00 | +0.0 | 191 | 191 | yes |
 | ff_hot | 1 | -0.5 | -0.10 | +0.00 | +0.0 | 64 | 64 | yes |
 
+The counts of ones in the two tables above were taken from the mean of
+dout over the window, which splits the first and the last decision at the
+strobe. From commit dbc4c37 the deck reads dout once in each of the
+window's 256 ph2 phases, at the fall of ph2. The comparisons of views and
+of solver settings have not been run again with that count.
+
 ## 4 Layout of the first integrator
 
 The first integrator sdm_int1 is drawn by Magic Tcl scripts in layout/,
@@ -378,11 +387,11 @@ worst combination is the row's figure. The bench also prints the ideal
 loop on the same tone, without and with the resonator.
 
 The table below gives the main block figures in 5 MS/s mode and the SNDR in
-both modes at each corner, from the `.ci/run` on commit e0ba6e0 (model fed by
+both modes at each corner, from the `.ci/run` on commit dbc4c37 (model fed by
 the schematic blocks and the extracted first integrator).
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -401,23 +410,30 @@ OSR 25, as the plan states.
 
 ### Agreement with the transistors
 
-The `agreement` bench (scripts/agreement.py) runs the co-simulated density
-deck with the extracted first integrator, and the model with the DC figures
-of its own block simulations at the same corner (gains, limits, capacitor
-ratios, and the offsets of the circuit without mismatch). The model skips
-the decisions that the transistors took between the reset's release and
-the window, which the deck prints, and both count the ones of the same 256
-decisions. The table below gives the `.ci/run` on commit e0ba6e0 (5 MS/s,
-sequencer co-simulated as logic).
+The model is compared with the transistors of the density runs themselves.
+After each 5 MS/s density run without mismatch, the bench's post script
+(scripts/agreement.py) runs the model's DC block simulations (gains,
+limits, capacitor ratios, and the offsets of the circuit without mismatch)
+with the model lines and cells of that run, and then the model,
+closed-loop on its own decisions, on the same DC input. The deck counts
+the 256 decisions that the window's ph2 phases use, reading dout at each
+fall of ph2, and prints how many decisions came between the reset's
+release and the window's first; the model skips as many. The post script
+takes its model lines from the run's deck, because signoff writes a header
+file for a command bench only, and adds OTA1's schematic, which the
+extracted first integrator holds only inside itself. It prints
+model_ones and model_diff_pct, and nothing for the 2.5 MS/s runs or the
+mismatch samples, which the row does not hold. The table below gives the
+`.ci/run` on commit dbc4c37 (5 MS/s, sequencer co-simulated as logic).
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
 | tt | +0.5 | 191 | 192 | 0.78 |
 | tt | -0.5 | 64 | 65 | 0.78 |
-| ss_cold | +0.5 | 191 | 191 | 0.00 |
+| ss_cold | +0.5 | 191 | 192 | 0.78 |
 | ss_cold | -0.5 | 64 | 65 | 0.78 |
 | ss_hot | +0.5 | 191 | 192 | 0.78 |
 | ss_hot | -0.5 | 64 | 65 | 0.78 |
@@ -600,42 +616,51 @@ after it, from either mode. Its deck has since been changed to raise `en`
 The table below gives each bench's core-minutes, from
 `scripts/bench_minutes.py`, in the runs of `.ci/run` on 8 cores on commit
 22e0f05, before the model, its agreement, the sequencer's bench and flow
-were added, and on commits 6ce502c and e0ba6e0, which run the same
-benches (e0ba6e0 plants the model's fault in the integrating capacitors
-instead). A command bench is timed from its command line to its log, on
-one thread.
+were added, on commits 6ce502c and e0ba6e0, which run the same benches
+(e0ba6e0 plants the model's fault in the integrating capacitors instead),
+and on commit dbc4c37, where the model's agreement comes from the density
+runs and the agreement bench with its 8 runs of 256 cycles is gone. A
+command bench is timed from its command line to its log, on one thread,
+and a deck from its deck to its log, without its post script.
 
-| Bench | Runs | 22e0f05 | 6ce502c | e0ba6e0 | Longest run, e0ba6e0 (min) |
-|---|---|---|---|---|---|
-| density | 20 | 105.5 | 94.1 | 102.5 | 6.5 |
-| agreement | 8 | | 45.7 | 44.0 | 5.7 |
-| wakeup | 8 | 29.2 | 22.2 | 27.1 | 4.0 |
-| settling | 4 | 11.9 | 10.3 | 10.7 | 3.5 |
-| rewake | 2 | 9.1 | 6.9 | 9.9 | 5.1 |
-| sequencer | 8 | 8.7 | 6.6 | 8.8 | 1.2 |
-| comp_offset | 20 | 7.4 | 5.4 | 7.0 | 0.4 |
-| model | 4 | | 5.5 | 5.5 | 1.5 |
-| clkgen | 8 | 4.2 | 3.4 | 4.6 | 0.6 |
-| clkgen_mode | 4 | 2.9 | 2.5 | 2.9 | 0.8 |
-| clkgen_off | 8 | 1.4 | 1.2 | 1.5 | 0.2 |
-| seq_flow | 1 | | 1.2 | 1.4 | 1.4 |
-| cmfb | 8 | 1.2 | 1.1 | 1.3 | 0.2 |
-| comp | 4 | 0.9 | 0.7 | 0.9 | 0.2 |
-| powerdown | 2 | 0.3 | 0.2 | 0.2 | 0.1 |
-| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.5 | 0.6 | 0.0 |
-| seq_bench | 1 | | 0.0 | 0.0 | 0.0 |
-| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.1 |
-| all | 131, then 145 | 183.6 | 208.0 | 229.1 | |
+| Bench | Runs | 22e0f05 | 6ce502c | e0ba6e0 | dbc4c37 | Longest run, dbc4c37 (min) |
+|---|---|---|---|---|---|---|
+| density | 20 | 105.5 | 94.1 | 102.5 | 130.0 | 8.7 |
+| agreement | 8 | | 45.7 | 44.0 | | |
+| wakeup | 8 | 29.2 | 22.2 | 27.1 | 34.1 | 4.9 |
+| settling | 4 | 11.9 | 10.3 | 10.7 | 15.6 | 4.2 |
+| rewake | 2 | 9.1 | 6.9 | 9.9 | 13.7 | 7.2 |
+| sequencer | 8 | 8.7 | 6.6 | 8.8 | 13.2 | 1.9 |
+| comp_offset | 20 | 7.4 | 5.4 | 7.0 | 7.4 | 0.4 |
+| model | 4 | | 5.5 | 5.5 | 7.0 | 1.9 |
+| clkgen | 8 | 4.2 | 3.4 | 4.6 | 4.4 | 0.6 |
+| clkgen_mode | 4 | 2.9 | 2.5 | 2.9 | 3.3 | 0.8 |
+| clkgen_off | 8 | 1.4 | 1.2 | 1.5 | 1.6 | 0.2 |
+| seq_flow | 1 | | 1.2 | 1.4 | 1.6 | 1.6 |
+| cmfb | 8 | 1.2 | 1.1 | 1.3 | 1.4 | 0.2 |
+| comp | 4 | 0.9 | 0.7 | 0.9 | 0.9 | 0.3 |
+| powerdown | 2 | 0.3 | 0.2 | 0.2 | 0.3 | 0.2 |
+| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.5 | 0.6 | 0.7 | 0.0 |
+| seq_bench | 1 | | 0.0 | 0.0 | 0.0 | 0.0 |
+| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.1 |
+| all | 131, then 145, then 137 | 183.6 | 208.0 | 229.1 | 235.4 | |
 
-The whole of `.ci/run` on commit e0ba6e0 took 2046 s on 8 cores and
-ended SIGNOFF PASS for both configurations; the shell's `time` gave 242
-minutes of user and 2.3 of system time, the sign-off's DRC, LVS,
-extraction, planted faults and the project's tests included (on 6ce502c,
-1885 s and 221 minutes). That is over the budget of 4 core-minutes for
-each 256-cycle run and 200 for the whole `.ci/run`, and it stands in
-signoff/pending as ci_budget. The 28 runs of 256 cycles take 147 of the
-229 core-minutes of simulation. Three ways to cut them were tried: the
-join of the extracted fingers (kept), and reltol = 5e-3 and 3e-3 in the
-co-simulated deck (dropped, section 3). The same density decks took 9 %
-longer on e0ba6e0 than on 6ce502c, so the machine's load moves these
-figures by as much as a change of the decks.
+The whole of `.ci/run` on commit dbc4c37, in a clean clone with an empty
+HOME, took 2242 s on 8 cores and ended SIGNOFF PASS for both
+configurations; the shell's `time` gave 248.6 minutes of user and 1.8 of
+system time, the sign-off's DRC, LVS, extraction, planted faults and the
+project's tests included (on e0ba6e0, 2046 s and 244 minutes; on 6ce502c,
+1885 s and 221 minutes). The post script's block simulations and model
+run take about 9 s of CPU after each of the 8 runs that it serves. The
+decks that did not change ran 26 to 50 % longer than on e0ba6e0 (wakeup,
+settling, rewake, sequencer), and the density runs 27 % longer, so the
+machine's speed moved these figures; the density deck simulates
+the same circuit with the same settings as before, and its 256 reads of
+dout took 0.16 s on a 75,000-point run. At the speed of the run on
+e0ba6e0, dropping the agreement bench saves about 44 core-minutes, which
+leaves about 185 for the simulations. As measured, the run is still over
+the budget of 4 core-minutes for each 256-cycle run and 200 for the whole
+`.ci/run`, and it stands in signoff/pending as ci_budget. The 20 runs of
+256 cycles take 130 of the 235 core-minutes of simulation. The clock
+generator, whose devices switch at every clock edge and set most of the
+cost of a long run, is not rebuilt yet (design review, section 1).

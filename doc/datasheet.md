@@ -72,13 +72,13 @@ value over the modes, inputs and mismatch samples that the row names. The
 source is the netlist that the row's bench simulated: the schematic of every
 block, or the same with the first integrator extracted from its layout
 (capacitance only), or the real-number model fed by block simulations at
-the same corner. Stretch rows gate nothing. In the 256-cycle density and
-agreement runs the sequencer's logic was co-simulated in Icarus behind its
-kit output drivers; every other transistor figure has every cell on
-transistors.
+the same corner. Stretch rows gate nothing. In the 256-cycle density runs,
+which the model's agreement also uses, the sequencer's logic was
+co-simulated in Icarus behind its kit output drivers; every other
+transistor figure has every cell on transistors.
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ transistors.
 | ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
 | settling | at most 0.1 % | 0.003332 | 0.004393 | 0.002702 | 0.004364 | extracted int1 |
 | density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
-| density | at most 2 %FS | 0.7812 | 0.7812 | 1.562 | 0.7812 | extracted int1 |
+| density | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1 |
 | density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
 | data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
 | cm1_wakeup | at most 10 mV | 2.865 | 4.903 | 2.466 | 0.3362 | extracted int1 |
@@ -162,7 +162,7 @@ reported in both states, and the power-down row excludes it. The
 switched-capacitor CMFBs draw no static current.
 
 <!-- currents begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Block | State | Corner | Current, mode 0 (uA) |
 |---|---|---|---|
@@ -211,10 +211,10 @@ of seeded mismatch draws, applied at their worse signs. The tone is
 -6 dBFS at 19.9 kHz in 5 MS/s mode and 9.96 kHz in 2.5 MS/s mode, and the
 SNDR is taken over 65,536 samples with a Hann window. The table below gives
 the figure at each corner with the ideal loop on the same tone, from the
-`.ci/run` on commit e0ba6e0.
+`.ci/run` on commit dbc4c37.
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -238,19 +238,22 @@ both at -3 dBFS, with the offsets at their worst signs.
 ![output spectrum](sdm_spectrum.png)
 
 The model agrees with the transistors on the mean output density over the
-same 256 cycles after data-valid, for DC inputs of +-0.5 FS in 5 MS/s
-mode, as the table below shows. The transistor runs simulate the whole
-modulator with the first integrator extracted and the sequencer's logic
-co-simulated.
+same 256 decisions after data-valid, for DC inputs of +-0.5 FS in 5 MS/s
+mode, as the table below shows. After each 5 MS/s density run without
+mismatch, the model runs closed-loop on its own decisions with block
+figures simulated in that run's corner. The transistor runs simulate the
+whole modulator with the first integrator extracted and the sequencer's
+logic co-simulated, and count the decision that each ph2 phase of the
+window uses.
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit e0ba6e0 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
 | tt | +0.5 | 191 | 192 | 0.78 |
 | tt | -0.5 | 64 | 65 | 0.78 |
-| ss_cold | +0.5 | 191 | 191 | 0.00 |
+| ss_cold | +0.5 | 191 | 192 | 0.78 |
 | ss_cold | -0.5 | 64 | 65 | 0.78 |
 | ss_hot | +0.5 | 191 | 192 | 0.78 |
 | ss_hot | -0.5 | 64 | 65 | 0.78 |
@@ -302,5 +305,5 @@ plan expected. Each open item of the sign-off stands in signoff/pending.
 | Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25; the clock generator draws 22.9 uA against 15 uA |
 | Crossings | at ss, 1.62 V, -40 C with fast passives one measured clock period misses its bound by 0.055 ns, set by the bench's time step |
 | Sequencer layout | the flow synthesises the RTL itself (57 cells before buffering), where the simulated netlist has 48; both come from the same RTL |
-| CI time | `.ci/run` takes about 240 core-minutes against a budget of 200 |
+| CI time | `.ci/run` took 250 core-minutes against a budget of 200 on commit dbc4c37; the clock generator that sets most of a long run's cost is not rebuilt yet |
 | Later phase | the sinc decimator and the two-bit quantizer are not part of this design |

@@ -224,3 +224,11 @@ with its cause and the fix that was kept.
    error. Only the
    step to its held value is checked now, which still catches a swapped
    DAC level, and the model applies errors of 1 or more as measured.
+
+9. **The density run held no OTA1 for the model.** The first post script
+   of the density bench ran the model's block decks on the run's own
+   cells, and ngspice stopped on an unknown subcircuit sdm_ota1. The
+   extracted first integrator is one flat subcircuit, so the run's cells
+   hold OTA1 only inside it, while the gain and offset decks need it
+   alone. The post script now adds OTA1's schematic netlist, the same
+   file that the model bench simulates, where the run's cells lack it.

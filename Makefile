@@ -26,9 +26,14 @@ cells: $(NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	  -o $(CURDIR)/build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# The clock generator is drawn from the gate cells, whose subcircuits its
+# netlist carries.
+GATES := sdm_inv sdm_nand2 sdm_nand3 sdm_nor2 sdm_pass
+build/cells/sdm_clkgen.spice: $(foreach gate,$(GATES),cells/$(gate).sch cells/$(gate).sym)
 
 # -----------------------------------------------------------------------------
 # Sequencer
@@ -182,7 +187,7 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff mode-change density-kit density-compare density-settings crossings \
+.PHONY: run test signoff mode-change phase-loads density-kit density-compare density-settings crossings \
         model-sweeps model-ideal flow
 
 run: all
@@ -197,6 +202,11 @@ test: all
 mode-change: all
 	signoff sim signoff/sdm.toml modechange --corner tt --at mode=0,1 \
 	  --out build/signoff/mode-change
+
+# phase-loads: the load that each clock line drives at tt, which sizes the
+# clock generator's drivers. Its figures go to build/signoff/phase-loads.
+phase-loads: all
+	signoff sim signoff/sdm.toml phase_loads --corner tt --out build/signoff/phase-loads
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -25,22 +25,10 @@ rdout dout_src dout 10k
 Xdut clk en mode_q clk_en dout clkg ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe
 + dacp dacpb dacn dacnb vdd vss sdm_clkgen
 
-* switch gates: about 200 fF on each phase and DAC line, 30 fF of sequencer
-* clock pins, 20 fF of comparator clock
-Xload_ph1 ph1 vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph1b ph1b vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph1d ph1d vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph1db ph1db vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph2 ph2 vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph2b ph2b vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph2d ph2d vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_ph2db ph2db vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_dacp dacp vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_dacpb dacpb vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_dacn dacn vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_dacnb dacnb vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Xload_clkg clkg vss sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1 m=1
-Xload_strobe strobe vss sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1 MF=1 m=1
+* the counted loads of the clock lines and clkg
+.include $ROOT/benches/clkgen_loads.inc
+* the comparator's clock input, 5 fF as make phase-loads measured it
+cload_strobe strobe vss 5f
 
 .save v(ph1) v(ph2) v(ph1d) v(ph2d) v(strobe) v(dacp) v(dacn) v(ph1b) v(clkg) i(vsupply)
 .tran 0.2n 2100n

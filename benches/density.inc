@@ -64,4 +64,7 @@ echo "skip = $&skip"
 echo "density = $&density"
 echo "period_error_ns = $&period_error_ns"
 echo "density_error_pct = $&error"
+
+* ngspice's counts, for the CI table
+rusage all
 .endc

@@ -54,5 +54,8 @@ echo "glitch_valid_us = $&glitch_valid_us"
 echo "sleep_drop_ns = $&sleep_drop_ns"
 echo "sleep_dvalid_v = $&sleep_dvalid_v"
 echo "rewake_valid_us = $&rewake_valid_us"
+
+* ngspice's counts, for the CI table
+rusage all
 .endc
 .end

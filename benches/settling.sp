@@ -106,5 +106,8 @@ let step_v = xend_b - xstart
 let error_pct = abs(xend_a - xend_b)/abs(step_v)*100
 echo "step_v = $&step_v"
 echo "error_pct = $&error_pct"
+
+* ngspice's counts, for the CI table
+rusage all
 .endc
 .end

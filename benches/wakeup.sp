@@ -86,5 +86,8 @@ let x2 = v(xdut.x2p) - v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(en) v(xdut.rst) v(dvalid) v(dout) v(xdut.vcm) x1 x2 cm1 cm2 itotal
+
+* ngspice's counts, for the CI table
+rusage all
 .endc
 .end

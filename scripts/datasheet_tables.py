@@ -25,7 +25,7 @@ CURRENTS = (
     ("ota1", "idd_ua", "OTA1 with its shunts", "operation", "tt"),
     ("ota2", "idd_ua", "OTA2", "operation", "tt"),
     ("comp", "irun_ua", "comparator and SR latch", "operation", "tt"),
-    ("clkgen", "idd_ua", "clock generator with 200 fF loads", "operation", "tt"),
+    ("clkgen", "idd_ua", "clock generator with its counted loads", "operation", "tt"),
     ("bias", "idd_own_ua", "bias, without the 5 uA into ibias", "operation", "tt"),
     ("sequencer", "idd_run_ua", "sequencer, kit cells", "operation", "tt"),
     ("wakeup", "idd_ua", "whole modulator, VDD and ibias", "operation", "tt"),

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from bench_minutes import bench_minutes, table  # noqa: E402
+from bench_minutes import bench_minutes, counts_table, table, tt_counts  # noqa: E402
 
 START = 1_800_000_000
 
@@ -81,3 +81,34 @@ def test_missing_folder_exits_non_zero(tmp_path):
                              str(tmp_path / "absent")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "bench_minutes:" in result.stderr
+
+
+RUSAGE = """Total iterations = 330
+Transient iterations = 321
+Circuit Equations = 25
+Transient timepoints = 68
+"""
+
+
+def test_counts_of_the_first_tt_run(tmp_path):
+    make_run(tmp_path, "density", "ff_hot_mode_0.0", 60)
+    make_run(tmp_path, "density", "tt_mode_0.0_vin_-0.5", 60)
+    make_run(tmp_path, "density", "tt_mode_0.0_vin_0.5", 60)
+    make_run(tmp_path, "comp", "tt", 30)
+    for name in ("ff_hot_mode_0.0", "tt_mode_0.0_vin_0.5"):
+        (tmp_path / "density" / name / "run.log").write_text("Transient timepoints = 1\n"
+                                                           "Transient iterations = 1\n"
+                                                           "Circuit Equations = 1\n")
+    (tmp_path / "density" / "tt_mode_0.0_vin_-0.5" / "run.log").write_text(RUSAGE)
+    counts = tt_counts(tmp_path)
+    assert list(counts) == ["density"]
+    assert counts["density"] == ("tt_mode_0.0_vin_-0.5",
+                                 {"points": 68, "iterations": 321, "equations": 25})
+    assert counts_table(counts).splitlines()[2] == "| density | tt_mode_0.0_vin_-0.5 | 68 | 321 | 25 |"
+
+
+def test_unreadable_count_fails(tmp_path):
+    make_run(tmp_path, "density", "tt", 60)
+    (tmp_path / "density" / "tt" / "run.log").write_text(RUSAGE.replace("= 68", "= 6.8e1"))
+    with pytest.raises(ValueError, match="Transient timepoints"):
+        tt_counts(tmp_path)

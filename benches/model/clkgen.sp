@@ -2,9 +2,9 @@
 * clkgen.sp          clock generator edges for the settling decks
 * =============================================================================
 * The stimulus and loads of the clkgen bench, with dout held high so that
-* dacp follows ph2d. Phase 1 starts at the clk rise of 700 ns and every
-* 400 ns from there in both modes, so the period that starts near 1100 ns
-* is measured. Every edge is its time at half supply after that phase 1 rise.
+* dacp follows ph2d. Phase 1 starts at the clk rise of 700 ns, or at once at
+* 5 MS/s, and every 400 ns from 700 ns in both modes, so the period that
+* starts near 1100 ns is measured. Every edge is its time at half supply after that phase 1 rise.
 
 .param vcm = {(vrefp + vrefn) / 2}
 
@@ -26,22 +26,9 @@ rdout    dout_src   dout 10k
 xdut     clk en mode_q clk_en dout clkg ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db strobe
 +        dacp dacpb dacn dacnb vdd vss sdm_clkgen
 
-* switch gates: about 200 fF on each phase and DAC line, 30 fF of sequencer
-* clock pins, and a comparator on the strobe
+* the counted loads of the clock lines and clkg, and a comparator on the strobe
 xcomp    vcm vcm strobe compq compqb vdd vss sdm_comp
-xload1   ph1   vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload2   ph1b  vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload3   ph1d  vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload4   ph1db vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload5   ph2   vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload6   ph2b  vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload7   ph2d  vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload8   ph2db vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload9   dacp  vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload10  dacpb vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload11  dacn  vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload12  dacnb vcm sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-xload13  clkg  vss sky130_fd_pr__cap_mim_m3_1 W=3.6 L=3.6 MF=1
+.include $ROOT/benches/clkgen_loads.inc
 
 .save v(vdd) v(ph1) v(ph1d) v(ph2) v(ph2d) v(dacp)
 .csparam tstop = {1.15u + 200n*(1 + mode)}

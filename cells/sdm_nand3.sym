@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname W_N=@W_N W_P=@W_P"
+template="name=x1 W_N=0.42 W_P=0.84"
+}
+V {}
+S {}
+E {}
+L 4 -40 -20 -20 -20 {}
+L 4 -40 0 -20 0 {}
+L 4 -40 20 -20 20 {}
+L 4 -20 -30 -20 30 {}
+L 4 -20 -30 0 -30 {}
+L 4 -20 30 0 30 {}
+A 4 0 0 30 270 180 {}
+A 4 35 0 5 0 360 {}
+L 4 40 0 50 0 {}
+L 4 0 -50 0 -30 {}
+L 4 0 30 0 50 {}
+B 5 -42.5 -22.5 -37.5 -17.5 {name=a dir=in}
+B 5 -42.5 -2.5 -37.5 2.5 {name=b dir=in}
+B 5 -42.5 17.5 -37.5 22.5 {name=c dir=in}
+B 5 47.5 -2.5 52.5 2.5 {name=y dir=out}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+T {@name} 10 -42 0 0 0.2 0.2 {}
+T {a} -35 -32 0 0 0.15 0.15 {}
+T {b} -35 -12 0 0 0.15 0.15 {}
+T {c} -35 8 0 0 0.15 0.15 {}

@@ -74,6 +74,23 @@ with its cause and the fix that was kept.
    mismatch samples and the three-sigma offset -33 mV. The comparator was
    not at fault. The bench now looks for the upward trip after 0.5 us,
    where the input is -27.5 mV.
+6. **The first lean clock generator overlapped its phases at ff_hot.**
+   Rebuilt from gates with drivers sized for the counted loads, its first
+   cut took the delayed phase through one inverter with a 3 um NMOS and
+   fed it back through one with a 0.6 um PMOS. At ff_hot the non-overlap
+   was 0.76 ns and the lag 1.3 ns, against at least 1 and 2 ns. The lag
+   inverter's NMOS is now 8 um long and the feedback inverter's PMOS 2 um,
+   for 1.29 ns and 2.6 ns, with a window of 94.1 ns at ss_cold.
+7. **Strobe 0.06 ns after ph1 at ff_hot.** With the smaller ph1 driver the
+   strobe's first inverter switched before ph1 reached half supply. Its
+   NMOS is now 0.5 um long, which puts the strobe 0.21 ns after ph1 at
+   ff_hot and 0.51 ns at ss_cold.
+8. **The mode bench expected the old start.** clkgen_mode looked for a
+   high line until 1290 ns, where the old generator's first phase began,
+   but its row is on the lines while clk_en is low. The run latch of the
+   new generator lets phase 1 start at the next rise of the sample clock,
+   1100 ns in that bench, so the bench now looks until clk_en rises at
+   910 ns and counts the 18 whole phase 1 pulses before the stop.
 
 ## 4 Sequencer
 
@@ -151,8 +168,20 @@ with its cause and the fix that was kept.
     200.155 ns against a bound of 0.1 ns. Successive periods of the same
     run read alternately long and short by up to 0.17 ns, and by 0.01 ns
     with a 0.02 ns step, so the bench's 0.2 ns step sets the figure there,
-    not the circuit. The finer step costs eight times the run; the miss is
-    listed in signoff/pending.
+    not the circuit. The finer step costs eight times the run, so the
+    bench now places 20 ps steps only around each clk rise, and reads four
+    periods, printing the shortest, the longest and the mean.
+13. **A deck with .meas lines and a control section ran twice.** The
+    fine steps of the clock bench need a control section to write the
+    breakpoint source, and ngspice in batch mode then ran the transient a
+    second time for the .meas lines, whose expressions failed there. The
+    measures are now commands of the control section.
+14. **Coarse steps before the fine window moved the period.** With fine
+    steps from 1.5 ns after each clk rise, periods at sf and fs at 85 C
+    still read 0.08 ns long or short, because the input gate and the mux
+    switch in the first nanosecond at the 0.2 ns step. The window now
+    opens 0.5 ns before the clk rise, and every period reads within
+    0.01 ns of nominal.
 
 ## 6 Layout
 

@@ -259,8 +259,8 @@ the extracted first integrator.
      - sndr_5m and sndr_2m5 rows from the model at every corner.
      - Run in the .ci/run on commit 6ce502c.
    * - Model: OTA1's offset sigma is 2.6 to 2.9 mV over 20 seeded draws
-       (4.5 mV at ff_hot) against the plan's 1 mV, so |mean| + 3 sigma is
-       8.6 to 14.7 mV; the density budget leaves 3 mV.
+       (4.5 mV at ff_hot) against the plan's 1 mV, so the mean's magnitude
+       plus 3 sigma is 8.6 to 14.7 mV; the density budget leaves 3 mV.
      - degrades the density row with mismatch
      - None yet. The input pair keeps 60 um2 per device; the mirrors and
        sinks add the rest.
@@ -348,15 +348,22 @@ the extracted first integrator.
        row reads density.model_diff_pct); a clock generator with fewer
        devices.
      - The core-minutes of .ci/run, recorded in the README.
-     - Run in part on commit dbc4c37: the agreement comes from the density
-       runs and the 8 repeated runs are gone (README section 9). The clock
-       generator is not rebuilt yet, and ci_budget stays in
-       signoff/pending.
+     - Run on commits dbc4c37 and 3485663: the agreement comes from the
+       density runs and the 8 repeated runs are gone, and the clock
+       generator is rebuilt from gate cells with 126 transistors and
+       drivers sized for the counted loads (README sections 1 and 9).
+       The .ci/run on commit 585c61b took 205 core-minutes, with the
+       256-cycle runs at 86.7 against 130.0, and ci_budget stays in
+       signoff/pending with the figures.
    * - The crossing period miss is set by the bench's 0.2 ns step.
      - could hide a real period error
-     - The period measured so that the step does not set it.
+     - The period measured so that the step does not set it: 20 ps steps
+       around each clk rise, four periods read, the shortest, the longest
+       and the mean printed.
      - make crossings rerun.
-     - Open. crossing_clk_period stays in signoff/pending.
+     - Run on commit 3485663: every period within 0.01 ns of nominal at
+       every crossing and sign-off corner (README section 7), and
+       crossing_clk_period is gone from signoff/pending.
    * - The density window split a decision at each end: the deck averaged
        dout from the ph2 rise that opens the window, while dout changes at
        the strobe about 100 ns later.
@@ -401,7 +408,8 @@ the extracted first integrator.
        offsets in CI by the operating-point method, with 200-draw
        populations as make targets.
      - The README's CI table.
-     - Open. ci_budget stays in signoff/pending.
+     - Open. The clock generator is rebuilt, and the .ci/run on commit
+       585c61b took 205 core-minutes; ci_budget stays in signoff/pending.
    * - Neither the schematic nor Magic's extraction carries sa and sb, so
        a row meant to guard the drawing's stress cannot see it.
      - a row that passes while the layout is wrong

@@ -23,6 +23,21 @@ integrator is in reset. A 20 fF resonator capacitor per side samples x2 and
 feeds it, crossed, into the first integrator, which moves the two
 noise-transfer zeros into the band.
 
+The clock generator is drawn from gate cells of its own (sdm_inv,
+sdm_nand2, sdm_nand3, sdm_nor2 and the pass gate sdm_pass), 126
+transistors in all. A NAND passes clk only while en is high, a toggle
+flip-flop divides it by two, and a select that takes mode_q only while
+the clock and the divider are both low switches the sample clock without
+a glitch. A latch passes clk_en only while the sample clock is high, so
+phase 2 never starts short. Each phase's NAND3 waits for the other
+phase's delayed phase to fall, and an inverter with an 8 um NMOS sets the
+lag of each delayed phase. Each driver is sized for the load that its
+line drives in the two integrators, with the first one extracted, and the
+top level's wire estimates. `make phase-loads` measures those loads as the
+charge that each line takes on its rising edge, and the clock benches
+load the generator with them (benches/clkgen_loads.inc, rounded up by
+about 5 %).
+
 ```
             +---------+        +---------+        +--------+
  inp,inn -->| int1    |--x1--->| int2    |--x2--->| comp   |---> dout
@@ -53,7 +68,7 @@ The sources are laid out as follows.
 
 | Folder | Content |
 |---|---|
-| cells/ | leaf cells in xschem: sdm_ota1, sdm_ota2, sdm_cmfb, sdm_comp, sdm_clkgen, sdm_bias, sdm_tg |
+| cells/ | leaf cells in xschem: sdm_ota1, sdm_ota2, sdm_cmfb, sdm_comp, sdm_clkgen, sdm_bias, sdm_tg, and the clock generator's gate cells with their symbols |
 | spice/ | upper levels in SPICE: sdm_sampler, sdm_int1, sdm_int2 and the top cell sdm |
 | layout/ | Magic Tcl scripts that draw sdm_tg, sdm_ota1, sdm_cmfb and the first integrator sdm_int1 |
 | rtl/ | the wake-up sequencer sdm_seq in SystemVerilog |
@@ -71,18 +86,15 @@ The sources are laid out as follows.
 The table gives the worst value over the corners and modes that each row
 names, from two runs of `.ci/run` (`signoff run signoff/sdm.toml`). The
 schematic column is the run on commit e9fb029, with every block from its
-schematic and estimated wire loads. The extracted column is the run on
-commit b2a7fd1, where every whole-modulator deck simulates the first
-integrator as Magic extracted it from its layout (capacitance only, with
-the fingers of each device joined, section 4) and every other block from
-its schematic; the `.ci/run` on commit 22e0f05, which runs the same decks,
-gave the same figures, and so did the `.ci/run` on commits 6ce502c and
-e0ba6e0 for every figure that they hold. The 256-cycle density figures and
-the model's agreement come from the run on commit dbc4c37, whose deck counts
-the 256 decisions of the window rather than averaging dout over it
-(section 5); every other figure of that run is the same as on e0ba6e0. The
-model's rows come from the runs on commits e0ba6e0 and dbc4c37, with the model fed by block simulations of the schematic blocks
-and the extracted first integrator (section 5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+schematic and estimated wire loads, and the previous clock generator. The
+extracted column is the run on commit 585c61b, with the clock generator
+rebuilt from gate cells (section 1), where every whole-modulator deck
+simulates the first integrator as Magic extracted it from its layout
+(capacitance only, with the fingers of each device joined, section 4) and
+every other block from its schematic. Its 256-cycle runs count the 256
+decisions of the window (section 5), and its model is fed by block
+simulations of the schematic blocks and the extracted first integrator
+(section 5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). In the 256-cycle density
 runs the sequencer's logic was co-simulated in Icarus (section 3), with its
 output drivers on transistors; every other figure has every cell on
@@ -91,72 +103,72 @@ it has no extracted figure.
 
 | Figure | Limit | Schematic, worst | Where | Extracted first integrator, worst | Where |
 |---|---|---|---|---|---|
-| SNDR, 5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.24 dB | ss_hot |
-| SNDR, 2.5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.52 dB | ss_cold and ff_hot |
-| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt, ss_cold and ss_hot |
+| SNDR, 5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.42 dB | ss_hot |
+| SNDR, 2.5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.44 dB | ss_hot |
+| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt, both inputs |
 | First-OTA DC gain | at least 45 dB | 51.8 dB | ff_hot, mode 0 | block bench | |
 | First-OTA phase margin in its integration network | at least 60 deg | 64.9 deg | ss_cold, mode 0 | block bench | |
 | Second-OTA phase margin in its integration network | at least 60 deg | 75.3 deg | tt, mode 0 | block bench | |
-| First-integrator settling error, 5 MS/s (judged on the extracted layout) | at most 0.1 % | 0.0016 % | tt | 0.0044 % | ss_cold |
+| First-integrator settling error, 5 MS/s (judged on the extracted layout) | at most 0.1 % | 0.0016 % | tt | 0.0012 % | ss_cold |
 | 256-cycle density error, +-0.5 FS, tt, both modes | at most 2 %FS | 0.78 %FS | tt, mode 0, +0.5 FS | 0.78 %FS | tt, +0.5 FS in both modes, -0.5 FS at 2.5 MS/s |
-| 256-cycle density error, +-0.5 FS, 5 MS/s, every corner | at most 2 %FS | 0.78 %FS | tt, ss_hot and ff_hot | 0.78 %FS | every corner |
-| 256-cycle density error with mismatch, 5 samples | at most 2 %FS | 1.56 %FS | tt, +0.5 FS, sample 4 | 1.56 %FS | tt, +0.5 FS, sample 2 |
+| 256-cycle density error, +-0.5 FS, 5 MS/s, every corner | at most 2 %FS | 0.78 %FS | tt, ss_hot and ff_hot | 0.78 %FS | tt at +0.5 FS, the other corners at -0.5 FS |
+| 256-cycle density error with mismatch, 5 samples | at most 2 %FS | 1.56 %FS | tt, +0.5 FS, sample 4 | 1.56 %FS | tt, -0.5 FS, sample 3 |
 | Enable to data-valid | at most 4 us | 3.25 us | ss_cold, mode 1 | 3.252 us | ss_cold, mode 0 |
-| First-OTA output common mode at data-valid | at most 10 mV | 5.5 mV | tt, mode 0 | 4.9 mV | ss_cold, mode 1 |
-| Second-OTA output common mode at data-valid | at most 10 mV | 5.3 mV | ss_cold, mode 1 | 5.6 mV | ss_cold, mode 1 |
-| Supply current, 5 MS/s, VDD plus ibias | at most 300 uA (stretch 180 uA) | 148 uA | tt, mode 0 | 151 uA | tt, mode 0 |
-| Power-down current, clock running | at most 2 uA | 0.015 uA | ff_hot, mode 0 | 0.015 uA | ff_hot, mode 1 |
+| First-OTA output common mode at data-valid | at most 10 mV | 5.5 mV | tt, mode 0 | 6.5 mV | ss_hot, mode 1 |
+| Second-OTA output common mode at data-valid | at most 10 mV | 5.3 mV | ss_cold, mode 1 | 6.5 mV | ss_hot, mode 1 |
+| Supply current, 5 MS/s, VDD plus ibias | at most 300 uA (stretch 180 uA) | 148 uA | tt, mode 0 | 149 uA | tt, mode 0 |
+| Power-down current, clock running | at most 2 uA | 0.015 uA | ff_hot, mode 0 | 0.015 uA | ff_hot, both modes |
 
-The run on commit b2a7fd1 also holds the project's own rows of
+The run on commit 585c61b also holds the project's own rows of
 signoff/sdm.toml, all met: the second OTA's gain (56.3 dB at least), the
 CMFB's settling from its preset (0.395 us), vcm at the end of the reset
-within 18.1 mV of the references' mid-point (ff_hot, 2.5 MS/s; the divider
-is open in power-down), the references' current asleep (0.00055 uA at
-most, ff_hot), the sample rate and the loop's mean output over 30 samples
-after data-valid at every corner in both modes, the 256-cycle runs'
-data-valid time (3.2509 to 3.2512 us) and mean period (within 0.0013 ns of
-200 or 400 ns), the enable glitch, sleep and second wake-up of the whole
-modulator, the bias currents and start-up, the sequencer's timing and
-leakage on kit-cell transistors, the comparator's decision time (1.23 ns),
-sign and offset (-10.7 mV three sigma over 20 samples), and the clock
-generator's non-overlaps (1.64 ns at least), lags, window (90.8 ns at least
-at ss_cold), period, strobe, DAC lines, power-down and mode changes. The
-wakeup deck prints the references' current in operation: 18.3 uA at tt in
-5 MS/s mode and 17.2 uA in 2.5 MS/s mode, 15.0 to 19.9 uA over the
-corners. The clock generator draws 22.9 uA at tt against the plan's 15 uA,
-a stretch row, because its 200 fF loads alone take 18.7 uA. Open items are
-listed, with their reasons, in signoff/pending.
+within 11.0 mV of the references' mid-point (ss_cold, 2.5 MS/s; the
+divider is open in power-down), the references' current asleep
+(0.00042 uA at most, ff_hot), the sample rate and the loop's mean output
+over 30 samples after data-valid at every corner in both modes, the
+256-cycle runs' data-valid time (3.2508 to 3.2512 us) and mean period
+(within 0.0004 ns of 200 or 400 ns), the enable glitch, sleep and second
+wake-up of the whole modulator, the bias currents and start-up, the
+sequencer's timing and leakage on kit-cell transistors, the comparator's
+decision time (1.23 ns), sign and offset (-10.7 mV three sigma over 20
+samples), and the clock generator's non-overlaps (1.29 ns at least, at
+ff_hot), lags, window (94.1 ns at least, at ss_cold), period, strobe, DAC
+lines, power-down and mode changes. The wakeup deck prints the
+references' current in operation: 18.2 uA at tt in 5 MS/s mode and
+17.2 uA in 2.5 MS/s mode, 15.1 to 20.0 uA over the corners. The clock
+generator draws 12.6 uA at tt with its counted loads, within the plan's
+15 uA. Open items are listed, with their reasons, in signoff/pending.
 
 The table below holds every row of signoff/sdm.toml at each corner, as the
 worst value over the modes, inputs and samples that the row names, from
-the `.ci/run` on commit dbc4c37. Its source column names the netlist: the
+the `.ci/run` on commit 585c61b. Its source column names the netlist: the
 schematic of every block, the same with the first integrator extracted
 (extracted int1), or the model. The sequencer's rows come from its RTL and
 from its routed netlist (section 6).
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_5m | at least 50 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
-| sndr_2m5 | at least 50 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
-| sndr_5m_stretch (stretch) | at least 54 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
-| sndr_2m5_stretch (stretch) | at least 54 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
-| model_agreement | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0 | model and extracted int1 |
+| sndr_5m | at least 50 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
+| sndr_2m5 | at least 50 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
+| sndr_5m_stretch (stretch) | at least 54 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
+| sndr_2m5_stretch (stretch) | at least 54 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
+| model_agreement | at most 2 %FS | 0.7812 | 0 | 0 | 0 | model and extracted int1 |
 | ota1_gain | at least 45 dB | 55.04 | 54.97 | 51.99 | 51.79 | schematic |
 | ota1_stability | at least 60 deg | 67.49 | 64.91 | 70.91 | 70.89 | schematic |
 | ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
-| settling | at most 0.1 % | 0.003332 | 0.004393 | 0.002702 | 0.004364 | extracted int1 |
+| settling | at most 0.1 % | 0 | 0.001223 | 4.437e-05 | 0.0004372 | extracted int1 |
 | density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
 | density | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1 |
 | density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
 | data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
-| cm1_wakeup | at most 10 mV | 2.865 | 4.903 | 2.466 | 0.3362 | extracted int1 |
-| cm2_wakeup | at most 10 mV | 2.1 | 5.594 | 3.914 | 1.022 | extracted int1 |
-| supply_current | at most 300 uA | 151.1 |  |  |  | extracted int1 |
-| supply_current_stretch (stretch) | at most 180 uA | 151.1 |  |  |  | extracted int1 |
-| powerdown_current | at most 2 uA |  |  |  | 0.01532 | extracted int1 |
+| cm1_wakeup | at most 10 mV | 3.808 | 5.013 | 6.471 | 2.437 | extracted int1 |
+| cm2_wakeup | at most 10 mV | 4.694 | 5.579 | 6.49 | 2.595 | extracted int1 |
+| supply_current | at most 300 uA | 148.9 |  |  |  | extracted int1 |
+| supply_current_stretch (stretch) | at most 180 uA | 148.9 |  |  |  | extracted int1 |
+| powerdown_current | at most 2 uA |  |  |  | 0.01478 | extracted int1 |
 | seq_bench | at most 0 | 0 |  |  |  | RTL |
 | seq_reset | at most 0 | 0 |  |  |  | RTL |
 | seq_route | at most 0 | 0 |  |  |  | routed netlist |
@@ -167,17 +179,17 @@ from its routed netlist (section 6).
 | ota2_gain | at least 40 dB | 60.66 | 59.75 | 56.34 | 56.72 | schematic |
 | density_valid | at least 3.15 and at most 3.35 us | 3.251 | 3.251 | 3.251 | 3.251 | extracted int1 |
 | density_valid_modes | at least 3.15 and at most 3.35 us | 3.251 |  |  |  | extracted int1 |
-| density_period | at least -0.1 and at most 0.1 ns | 0.001109 | 0.0003398 | 0.001258 | 0.0008242 | extracted int1 |
-| density_period_modes | at least -0.1 and at most 0.1 ns | 0.001109 |  |  |  | extracted int1 |
+| density_period | at least -0.1 and at most 0.1 ns | -7.422e-05 | -0.000293 | -0.0003125 | -1.563e-05 | extracted int1 |
+| density_period_modes | at least -0.1 and at most 0.1 ns | 0.0002031 |  |  |  | extracted int1 |
 | cmfb_settling | at most 2 us | 0.395 | 0.395 | 0.395 | 0.395 | schematic |
-| vcm_wakeup | at most 30 mV | 6.891 | 7.041 | 4.563 | 18.09 | extracted int1 |
-| reference_powerdown | at most 0.1 uA |  |  |  | 0.000549 | extracted int1 |
-| wakeup_rate | at most 1 % | 0.0004333 | 0.0006333 | 0.00045 | 0.0002833 | extracted int1 |
+| vcm_wakeup | at most 30 mV | 6.463 | 10.97 | 9.04 | 3.516 | extracted int1 |
+| reference_powerdown | at most 0.1 uA |  |  |  | 0.0004211 | extracted int1 |
+| wakeup_rate | at most 1 % | 0.0002 | 0.00085 | 0.0001833 | 6.667e-05 | extracted int1 |
 | wakeup_loop | at most 20 %FS | 3.333 | 3.333 | 3.333 | 3.333 | extracted int1 |
-| rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.484 | extracted int1 |
+| rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.488 | extracted int1 |
 | rewake_glitch_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | rewake_sleep_drop | at most 20 ns | 0.68 |  |  | 0.49 | extracted int1 |
-| rewake_sleep_low | at most 0.1 V | 3.128e-06 |  |  | 4.398e-05 | extracted int1 |
+| rewake_sleep_low | at most 0.1 V | 4.446e-05 |  |  | 9.548e-05 | extracted int1 |
 | rewake_second_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | bias_current | at least 4.75 and at most 5.25 uA | 5.036 | 4.94 | 4.988 | 5.106 | schematic |
 | bias_sink_current | at least 4.75 and at most 5.25 uA | 4.971 | 4.908 | 4.947 | 5.008 | schematic |
@@ -190,23 +202,23 @@ from its routed netlist (section 6).
 | comp_delay | at most 20 ns | 0.8161 | 1.234 | 1.081 | 0.6319 | schematic |
 | comp_sign | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | comp_offset | at least -15 and at most 15 mV | -10.69 |  |  |  | schematic |
-| clk_nonoverlap12 | at least 1 ns | 2.38 | 3.797 | 3.53 | 1.799 | schematic |
-| clk_nonoverlap21 | at least 1 ns | 2.393 | 3.736 | 3.556 | 1.705 | schematic |
-| clk_gap12 | at least 1 ns | 2.219 | 3.086 | 3.323 | 1.754 | schematic |
-| clk_gap21 | at least 1 ns | 2.227 | 3.028 | 3.341 | 1.641 | schematic |
-| clk_lag1 | at least 2 and at most 4 ns |  |  |  | 3.023 | schematic |
-| clk_lag2 | at least 2 and at most 4 ns |  |  |  | 3.062 | schematic |
-| clk_window | at least 85 ns | 93.65 | 90.77 | 91.04 | 95.04 | schematic |
-| clk_period | at least -0.1 and at most 0.1 ns | 0.04093 | 0.05537 | 0.01402 | 0.0002261 | schematic |
-| clk_strobe | at least 0 and at most 2 ns | 0.1932 | 0.4751 | 0.3585 | 0.1168 | schematic |
+| clk_nonoverlap12 | at least 1 ns | 1.8 | 2.854 | 2.553 | 1.314 | schematic |
+| clk_nonoverlap21 | at least 1 ns | 1.78 | 2.869 | 2.561 | 1.293 | schematic |
+| clk_gap12 | at least 1 ns | 1.8 | 2.85 | 2.55 | 1.31 | schematic |
+| clk_gap21 | at least 1 ns | 1.78 | 2.86 | 2.56 | 1.29 | schematic |
+| clk_lag1 | at least 2 and at most 4 ns |  |  |  | 2.579 | schematic |
+| clk_lag2 | at least 2 and at most 4 ns |  |  |  | 2.823 | schematic |
+| clk_window | at least 85 ns | 96.25 | 94.12 | 94.79 | 97.33 | schematic |
+| clk_period | at least -0.1 and at most 0.1 ns | -6.537e-13 | -0.01 | -0.01 | -6.537e-13 | schematic |
+| clk_strobe | at least 0 and at most 2 ns | 0.28 | 0.515 | 0.459 | 0.211 | schematic |
 | clk_dac | at most 0 | 0 | 0 | 0 | 0 | schematic |
-| clk_current | at most 25 uA | 22.94 |  |  |  | schematic |
-| clk_current_budget (stretch) | at most 15 uA | 22.94 |  |  |  | schematic |
-| clk_powerdown | at most 0.1 uA |  |  |  | 0.004668 | schematic |
-| clk_off_low | at most 0.1 V | 1.676e-07 | 1.695e-07 | 2.389e-07 | 3.407e-07 | schematic |
-| clk_mode_ph1 | at least 85 ns | 93.83 | 90.72 | 90.91 | 95.2 | schematic |
-| clk_mode_ph2 | at least 85 ns | 93.72 | 90.85 | 90.98 | 94.96 | schematic |
-| clk_mode_off | at most 0.1 V | 3.93e-07 | 2.979e-07 | 7.189e-07 | 6.057e-07 | schematic |
+| clk_current | at most 25 uA | 12.58 |  |  |  | schematic |
+| clk_current_budget (stretch) | at most 15 uA | 12.58 |  |  |  | schematic |
+| clk_powerdown | at most 0.1 uA |  |  |  | 0.004034 | schematic |
+| clk_off_low | at most 0.1 V | 4.328e-05 | 4.976e-05 | 5.279e-05 | 4.306e-05 | schematic |
+| clk_mode_ph1 | at least 85 ns | 96.41 | 94.28 | 94.76 | 97.48 | schematic |
+| clk_mode_ph2 | at least 85 ns | 96.26 | 94.15 | 94.82 | 97.27 | schematic |
+| clk_mode_off | at most 0.1 V | 0.0002273 | 0.0002319 | 0.0002307 | 0.0001681 | schematic |
 <!-- results end -->
 
 ## 3 Sequencer views
@@ -294,8 +306,38 @@ mismatch samples were not run). The deck stays at reltol = 2e-3.
 The counts of ones in the two tables above were taken from the mean of
 dout over the window, which splits the first and the last decision at the
 strobe. From commit dbc4c37 the deck reads dout once in each of the
-window's 256 ph2 phases, at the fall of ph2. The comparisons of views and
-of solver settings have not been run again with that count.
+window's 256 ph2 phases, at the fall of ph2.
+
+With the clock generator rebuilt from gate cells (section 1), both views
+were run again at every corner, in both modes and at both inputs, with
+that count: the grid's `signoff sim` command of `make density-kit`, then
+that of `make density-compare`, on the sources of commit 3485663 before
+they were committed (schematic, first integrator extracted). Those runs
+used a SPICE netlist of the generator's 126 transistors written before
+the schematic was drawn, which netgen matched device for device with the
+schematic's netlist. The table below is the comparison script's output.
+Every run agrees, with edges within 0.6 ns, counts within one and mean
+periods within 0.001 ns. The mismatch samples were not run on transistors
+again, and the comparison of solver settings was not repeated.
+
+| Corner | Mode | Input | Clock enable (ns) | Reset (ns) | Data valid (ns) | Period (ns) | Reference ones | Candidate ones | Reference error (%FS) | Candidate error (%FS) | Agrees |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | +0.5 | +0.31 | +0.00 | +0.0 | +0.000 | 192 | 191 | 0 | 0.78125 | yes |
+| tt | 0 | -0.5 | +0.31 | +0.00 | +0.0 | -0.000 | 65 | 65 | 0.78125 | 0.78125 | yes |
+| tt | 1 | +0.5 | +0.31 | +0.10 | +0.0 | +0.000 | 191 | 191 | 0.78125 | 0.78125 | yes |
+| tt | 1 | -0.5 | +0.31 | +0.10 | +0.0 | +0.000 | 65 | 65 | 0.78125 | 0.78125 | yes |
+| ss_cold | 0 | +0.5 | +0.16 | -0.50 | -0.6 | -0.000 | 191 | 192 | 0.78125 | 0 | yes |
+| ss_cold | 0 | -0.5 | +0.13 | -0.50 | -0.5 | +0.000 | 64 | 65 | 0 | 0.78125 | yes |
+| ss_cold | 1 | +0.5 | +0.14 | -0.60 | -0.6 | +0.001 | 192 | 192 | 0 | 0 | yes |
+| ss_cold | 1 | -0.5 | +0.16 | -0.60 | -0.6 | +0.000 | 65 | 65 | 0.78125 | 0.78125 | yes |
+| ss_hot | 0 | +0.5 | +0.03 | -0.50 | -0.4 | -0.000 | 192 | 192 | 0 | 0 | yes |
+| ss_hot | 0 | -0.5 | +0.03 | -0.50 | -0.4 | +0.000 | 64 | 65 | 0 | 0.78125 | yes |
+| ss_hot | 1 | +0.5 | +0.03 | -0.40 | -0.4 | -0.000 | 191 | 191 | 0.78125 | 0.78125 | yes |
+| ss_hot | 1 | -0.5 | +0.03 | -0.40 | -0.4 | -0.000 | 65 | 65 | 0.78125 | 0.78125 | yes |
+| ff_hot | 0 | +0.5 | +0.35 | +0.20 | +0.2 | -0.000 | 192 | 192 | 0 | 0 | yes |
+| ff_hot | 0 | -0.5 | +0.35 | +0.20 | +0.1 | -0.000 | 65 | 65 | 0.78125 | 0.78125 | yes |
+| ff_hot | 1 | +0.5 | +0.35 | +0.20 | +0.1 | -0.000 | 191 | 191 | 0.78125 | 0.78125 | yes |
+| ff_hot | 1 | -0.5 | +0.35 | +0.20 | +0.1 | -0.000 | 65 | 65 | 0.78125 | 0.78125 | yes |
 
 ## 4 Layout of the first integrator
 
@@ -387,18 +429,18 @@ worst combination is the row's figure. The bench also prints the ideal
 loop on the same tone, without and with the resonator.
 
 The table below gives the main block figures in 5 MS/s mode and the SNDR in
-both modes at each corner, from the `.ci/run` on commit dbc4c37 (model fed by
+both modes at each corner, from the `.ci/run` on commit 585c61b (model fed by
 the schematic blocks and the extracted first integrator).
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.0 | 1.52 | 3.77 | 89 | 26 | 9.1 | 11.3 | 52.63 | 52.57 | 53.35 |
-| ss_cold | 55.0 | 1.29 | 21.50 | 83 | 21 | 8.6 | 10.8 | 52.36 | 52.52 | 53.35 |
-| ss_hot | 52.0 | 1.22 | 24.44 | 95 | 27 | 9.7 | 12.3 | 52.24 | 52.81 | 53.35 |
-| ff_hot | 51.8 | 1.51 | 1.25 | 111 | 30 | 12.9 | 11.7 | 52.65 | 52.52 | 53.35 |
+| tt | 55.0 | 1.52 | 2.37 | 89 | 26 | 9.1 | 11.3 | 52.83 | 52.70 | 53.35 |
+| ss_cold | 55.0 | 1.29 | 16.26 | 83 | 21 | 8.6 | 10.8 | 52.80 | 52.89 | 53.35 |
+| ss_hot | 52.0 | 1.22 | 16.63 | 95 | 27 | 9.7 | 12.3 | 52.42 | 52.44 | 53.35 |
+| ff_hot | 51.8 | 1.51 | 0.91 | 111 | 30 | 12.9 | 11.7 | 52.57 | 52.59 | 53.35 |
 <!-- model end -->
 
 The ideal loop gives 49.6 dB without the resonator and 53.2 dB with it,
@@ -424,19 +466,19 @@ file for a command bench only, and adds OTA1's schematic, which the
 extracted first integrator holds only inside itself. It prints
 model_ones and model_diff_pct, and nothing for the 2.5 MS/s runs or the
 mismatch samples, which the row does not hold. The table below gives the
-`.ci/run` on commit dbc4c37 (5 MS/s, sequencer co-simulated as logic).
+`.ci/run` on commit 585c61b (5 MS/s, sequencer co-simulated as logic).
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
 | tt | +0.5 | 191 | 192 | 0.78 |
 | tt | -0.5 | 64 | 65 | 0.78 |
-| ss_cold | +0.5 | 191 | 192 | 0.78 |
-| ss_cold | -0.5 | 64 | 65 | 0.78 |
-| ss_hot | +0.5 | 191 | 192 | 0.78 |
-| ss_hot | -0.5 | 64 | 65 | 0.78 |
+| ss_cold | +0.5 | 192 | 192 | 0.00 |
+| ss_cold | -0.5 | 65 | 65 | 0.00 |
+| ss_hot | +0.5 | 192 | 192 | 0.00 |
+| ss_hot | -0.5 | 65 | 65 | 0.00 |
 | ff_hot | +0.5 | 192 | 192 | 0.00 |
 | ff_hot | -0.5 | 65 | 65 | 0.00 |
 <!-- agreement end -->
@@ -520,53 +562,58 @@ not run: ff and 85 C at 1.62 V with low passives (ff_hot_lowv), ss and
 -40 C at 1.62 V with low passives (ss_cold_fastrc), ff and 85 C at 1.98 V
 with high passives (ff_hot_slowrc), sf and fs at 1.62 V and -40 C
 (sf_cold, fs_cold), and sf and fs at 1.98 V and 85 C (sf_hot, fs_hot).
-The table gives its run on the sources of commit b2a7fd1 before they were
-committed, with the blocks from their schematics, and the settling and
-wakeup decks with the first integrator as Magic extracted it before the
-fingers were joined. Where no crossing is named, the figure is the worst
-over all seven, and its crossing was not recorded. A row that the
-sign-off holds at one corner only is printed but not judged there.
+The table gives its run on the sources of commit 3485663, with the blocks
+from their schematics and the first integrator extracted in the settling
+and wakeup decks. Where no crossing is named, the figure is the worst over all seven.
+A row that the sign-off holds at one corner only is printed but not
+judged there.
 
 | Bench | Figure | Limit | Worst over the crossings | Crossing | Verdict |
 |---|---|---|---|---|---|
 | ota1 | first-OTA DC gain | at least 45 dB | 49.3 dB | ff_hot_lowv | met |
 | ota1 | first-OTA phase margin | at least 60 deg | 60.6 deg | ss_cold_fastrc | met |
-| ota2 | second-OTA DC gain | at least 40 dB | 53.4 dB | | met |
-| ota2 | second-OTA phase margin | at least 60 deg | 71.7 deg | | met |
+| ota2 | second-OTA DC gain | at least 40 dB | 53.4 dB | ff_hot_lowv | met |
+| ota2 | second-OTA phase margin | at least 60 deg | 71.7 deg | ss_cold_fastrc | met |
 | cmfb | common-mode settling from the preset | at most 2 us | 1.195 us | sf_cold | met |
-| comp | decision time, 1 mV | at most 20 ns | 1.23 ns | | met |
+| comp | decision time, 1 mV | at most 20 ns | 1.23 ns | ss_cold_fastrc | met |
 | comp | wrong or lost decisions | 0 | 0 | | met |
-| comp_offset | offset, three sigma of 20 samples | within +-15 mV | -11.3 to 8.9 mV | | met |
-| clkgen | non-overlaps | at least 1 ns | 1.79 ns | | met |
-| clkgen | integration window, 5 MS/s | at least 85 ns | 90.9 ns | | met |
-| clkgen | strobe after ph1 | 0 to 2 ns | 0.09 to 0.43 ns | | met |
+| comp_offset | offset, three sigma of 20 samples | within +-15 mV | -11.3 to 8.9 mV | ff_hot_lowv | met |
+| clkgen | non-overlaps and gaps | at least 1 ns | 1.29 ns | ff_hot_slowrc | met |
+| clkgen | integration window, 5 MS/s | at least 85 ns | 94.1 ns | ss_cold_fastrc | met |
+| clkgen | strobe after ph1 | 0 to 2 ns | 0.21 to 0.52 ns | | met |
 | clkgen | DAC lines wrong | 0 | 0 | | met |
-| clkgen | sample period less 200 or 400 ns | within +-0.1 ns | 0.155 ns | ss_cold_fastrc, 5 MS/s | missed (signoff/pending) |
-| clkgen | lags ph1 to ph1d, ph2 to ph2d | 2 to 4 ns, at ff_hot only | 3.0 to 4.21 ns | | not judged off ff_hot |
-| clkgen | supply current | 25 uA at tt only | 28.6 uA | ff_hot_slowrc | not judged off tt |
+| clkgen | sample period less 200 or 400 ns, shortest and longest of four | within +-0.1 ns | -0.01 ns | ff_hot_lowv, 5 MS/s | met |
+| clkgen | lags ph1 to ph1d, ph2 to ph2d | 2 to 4 ns, at ff_hot only | 2.58 to 3.75 ns at the ff crossings, up to 5.31 ns at ss_cold_fastrc | | not judged off ff_hot |
+| clkgen | supply current | 25 uA at tt only | 14.2 uA | ff_hot_slowrc | not judged off tt |
 | bias | OTA bias currents, 5 MS/s | 4.75 to 5.25 uA | 4.90 to 5.11 uA | | met |
 | bias | OTA bias currents, 2.5 MS/s | 2.375 to 2.625 uA | 2.45 to 2.58 uA | | met |
-| bias | start-up to 1 % | at most 1 us | 0.217 us | | met |
+| bias | start-up to 1 % | at most 1 us | 0.217 us | fs_hot | met |
 | sequencer | enable to data-valid | 3.2 to 3.45 us | 3.301 to 3.302 us | | met |
-| sequencer | current with enable low | at most 0.3 uA | 0.0067 uA | | met |
-| settling | first-integrator settling error | at most 0.1 % | 0.0050 % | ff_hot_slowrc | met |
-| wakeup | enable to data-valid | at most 4 us | 3.252 us | | met |
-| wakeup | first-OTA common mode at data-valid | at most 10 mV | 8.94 mV | | met |
-| wakeup | second-OTA common mode at data-valid | at most 10 mV | 9.51 mV | fs_cold, 2.5 MS/s | met |
-| wakeup | vcm at the end of the reset | at most 30 mV | 21.6 mV | | met |
-| wakeup | supply current | 300 uA at tt only | 188 uA | fs_hot | not judged off tt |
-| wakeup | sample rate | at most 1 % | 0.0012 % | | met |
+| sequencer | current with enable low | at most 0.3 uA | 0.0067 uA | ff_hot_slowrc | met |
+| settling | first-integrator settling error | at most 0.1 % | 0.0032 % | sf_hot | met |
+| wakeup | enable to data-valid | at most 4 us | 3.252 us | ss_cold_fastrc | met |
+| wakeup | first-OTA common mode at data-valid | at most 10 mV | 17.2 mV | fs_cold, 2.5 MS/s | missed (signoff/pending) |
+| wakeup | second-OTA common mode at data-valid | at most 10 mV | 15.8 mV | fs_hot, 2.5 MS/s | missed (signoff/pending) |
+| wakeup | vcm at the end of the reset | at most 30 mV | 61.5 mV | fs_hot, 5 MS/s | missed (signoff/pending) |
+| wakeup | supply current | 300 uA at tt only | 187 uA | fs_hot | not judged off tt |
+| wakeup | sample rate | at most 1 % | 0.00067 % | ss_cold_fastrc | met |
 | wakeup | loop's mean output against +0.5 FS | at most 20 %FS | 3.33 %FS | | met |
 
-The one miss is a single ph1 period 0.155 ns long of 200 ns at
-ss_cold_fastrc. Its cause is the bench's 0.2 ns step, not the circuit:
-the same deck with 11 successive periods measured read them alternately
-long and short by up to 0.17 ns, and with a 0.02 ns step by 0.01 ns
-(a run by hand on the deck that signoff sim wrote, after the table's run).
-The finer step costs eight times the run, so the bench is not changed yet,
-and the miss stands in signoff/pending as crossing_clk_period. vcm at the end of the reset was
-read there as its distance from 0.9 V; the row in signoff/sdm.toml now
-takes it from the references' mid-point.
+The clock bench places 20 ps steps from 0.5 ns before each clk rise to
+10 ns after it and reads four periods, so the step no longer sets the
+period, and every period lies within 0.01 ns of nominal.
+
+The wakeup deck misses its common-mode rows at the skewed crossings only
+(sf and fs). vcm at the end of the reset moves low at fs and high at sf,
+by 45 to 61 mV at 5 MS/s, and the OTAs' output common modes follow it.
+The same deck with the previous clock generator (commit cabd490, run at
+fs_hot in 5 MS/s mode and at fs_cold and sf_cold in 2.5 MS/s mode) gave
+53.0 mV for vcm and up to 15.7 mV for the common modes, so the miss is
+older than the new generator, which moves these figures by -5 to +13 mV.
+The bias bench's vcm, with no switches on it, stays within 1.8 mV of
+0.9 V at every crossing, so the shift comes from the charge that the
+switches move through vcm. The miss stands in signoff/pending as
+crossing_wakeup_cm.
 
 ## 8 Use
 
@@ -603,7 +650,8 @@ every cell on transistors, and `make density-compare` runs them as the
 sign-off does and compares the two (section 3). `make density-settings`
 runs them as the sign-off does against the same runs from the sources of
 a commit (`REF=`, default HEAD), to judge a change of the deck's settings
-(section 3). `make crossings` runs the crossings of section 7. `make mode-change`
+(section 3). `make crossings` runs the crossings of section 7, and `make
+phase-loads` measures the loads of the clock lines (section 1). `make mode-change`
 toggles the mode pin of the running modulator and prints the shortest
 phases and the time until dvalid returns. Its run at tt on 2026-12-23
 (schematic, commit ceebd19) gave no ph1 or ph2 pulse shorter than
@@ -615,52 +663,64 @@ after it, from either mode. Its deck has since been changed to raise `en`
 
 The table below gives each bench's core-minutes, from
 `scripts/bench_minutes.py`, in the runs of `.ci/run` on 8 cores on commit
-22e0f05, before the model, its agreement, the sequencer's bench and flow
-were added, on commits 6ce502c and e0ba6e0, which run the same benches
-(e0ba6e0 plants the model's fault in the integrating capacitors instead),
-and on commit dbc4c37, where the model's agreement comes from the density
-runs and the agreement bench with its 8 runs of 256 cycles is gone. A
-command bench is timed from its command line to its log, on one thread,
-and a deck from its deck to its log, without its post script.
+e0ba6e0, with the model's agreement as its own bench, on commit dbc4c37,
+where the agreement comes from the density runs and the agreement bench
+with its 8 runs of 256 cycles is gone, and on commit 585c61b, with the
+clock generator rebuilt from gate cells (section 1). A command bench is
+timed from its command line to its log, on one thread, and a deck from
+its deck to its log, without its post script.
 
-| Bench | Runs | 22e0f05 | 6ce502c | e0ba6e0 | dbc4c37 | Longest run, dbc4c37 (min) |
-|---|---|---|---|---|---|---|
-| density | 20 | 105.5 | 94.1 | 102.5 | 130.0 | 8.7 |
-| agreement | 8 | | 45.7 | 44.0 | | |
-| wakeup | 8 | 29.2 | 22.2 | 27.1 | 34.1 | 4.9 |
-| settling | 4 | 11.9 | 10.3 | 10.7 | 15.6 | 4.2 |
-| rewake | 2 | 9.1 | 6.9 | 9.9 | 13.7 | 7.2 |
-| sequencer | 8 | 8.7 | 6.6 | 8.8 | 13.2 | 1.9 |
-| comp_offset | 20 | 7.4 | 5.4 | 7.0 | 7.4 | 0.4 |
-| model | 4 | | 5.5 | 5.5 | 7.0 | 1.9 |
-| clkgen | 8 | 4.2 | 3.4 | 4.6 | 4.4 | 0.6 |
-| clkgen_mode | 4 | 2.9 | 2.5 | 2.9 | 3.3 | 0.8 |
-| clkgen_off | 8 | 1.4 | 1.2 | 1.5 | 1.6 | 0.2 |
-| seq_flow | 1 | | 1.2 | 1.4 | 1.6 | 1.6 |
-| cmfb | 8 | 1.2 | 1.1 | 1.3 | 1.4 | 0.2 |
-| comp | 4 | 0.9 | 0.7 | 0.9 | 0.9 | 0.3 |
-| powerdown | 2 | 0.3 | 0.2 | 0.2 | 0.3 | 0.2 |
-| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.5 | 0.6 | 0.7 | 0.0 |
-| seq_bench | 1 | | 0.0 | 0.0 | 0.0 | 0.0 |
-| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.1 |
-| all | 131, then 145, then 137 | 183.6 | 208.0 | 229.1 | 235.4 | |
+| Bench | Runs | e0ba6e0 | dbc4c37 | 585c61b | Longest run, 585c61b (min) |
+|---|---|---|---|---|---|
+| density | 20 | 102.5 | 130.0 | 86.7 | 5.5 |
+| agreement | 8 | 44.0 | | | |
+| wakeup | 8 | 27.1 | 34.1 | 38.5 | 5.3 |
+| sequencer | 8 | 8.8 | 13.2 | 19.1 | 2.5 |
+| rewake | 2 | 9.9 | 13.7 | 15.4 | 8.0 |
+| settling | 4 | 10.7 | 15.6 | 8.0 | 2.1 |
+| comp_offset | 20 | 7.0 | 7.4 | 7.7 | 0.5 |
+| clkgen | 8 | 4.6 | 4.4 | 6.5 | 1.0 |
+| model | 4 | 5.5 | 7.0 | 5.2 | 1.5 |
+| clkgen_mode | 4 | 2.9 | 3.3 | 2.1 | 0.5 |
+| seq_flow | 1 | 1.4 | 1.6 | 1.8 | 1.8 |
+| cmfb | 8 | 1.3 | 1.4 | 1.6 | 0.2 |
+| clkgen_off | 8 | 1.5 | 1.6 | 1.2 | 0.2 |
+| comp | 4 | 0.9 | 0.9 | 1.0 | 0.3 |
+| powerdown | 2 | 0.2 | 0.3 | 0.6 | 0.3 |
+| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.7 | 0.6 | 0.0 |
+| seq_bench | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.1 |
+| all | 145, 137, 137 | 229.1 | 235.4 | 196.4 | |
 
-The whole of `.ci/run` on commit dbc4c37, in a clean clone with an empty
-HOME, took 2242 s on 8 cores and ended SIGNOFF PASS for both
-configurations; the shell's `time` gave 248.6 minutes of user and 1.8 of
-system time, the sign-off's DRC, LVS, extraction, planted faults and the
-project's tests included (on e0ba6e0, 2046 s and 244 minutes; on 6ce502c,
-1885 s and 221 minutes). The post script's block simulations and model
-run take about 9 s of CPU after each of the 8 runs that it serves. The
-decks that did not change ran 26 to 50 % longer than on e0ba6e0 (wakeup,
-settling, rewake, sequencer), and the density runs 27 % longer, so the
-machine's speed moved these figures; the density deck simulates
-the same circuit with the same settings as before, and its 256 reads of
-dout took 0.16 s on a 75,000-point run. At the speed of the run on
-e0ba6e0, dropping the agreement bench saves about 44 core-minutes, which
-leaves about 185 for the simulations. As measured, the run is still over
-the budget of 4 core-minutes for each 256-cycle run and 200 for the whole
-`.ci/run`, and it stands in signoff/pending as ci_budget. The 20 runs of
-256 cycles take 130 of the 235 core-minutes of simulation. The clock
-generator, whose devices switch at every clock edge and set most of the
-cost of a long run, is not rebuilt yet (design review, section 1).
+The whole of `.ci/run` on commit 585c61b, in a clean clone with an empty
+HOME, took 1816 s on 8 cores and ended SIGNOFF PASS for both
+configurations; the shell's `time` gave 203.4 minutes of user and 1.7 of
+system time, 205.1 core-minutes, the sign-off's DRC, LVS, extraction,
+planted faults and the project's tests included (on dbc4c37, 2242 s and
+250.4; on e0ba6e0, 2046 s and 244). The long decks now print ngspice's
+counts, and the run's counts at tt are given below, with those of the
+same density run on commit cabd490, with the previous clock generator,
+run by the same `signoff sim` command with the counts added to its deck.
+
+| Bench | Run at tt | Points | Iterations | Equations | Analysis time (s) |
+|---|---|---|---|---|---|
+| density, commit cabd490 | 5 MS/s, -0.5 FS | 68,252 | 321,538 | 2,506 | 387 |
+| density | 5 MS/s, -0.5 FS | 57,255 | 273,668 | 2,221 | 243 |
+| wakeup | 5 MS/s | 15,275 | 64,829 | 5,094 | |
+| rewake | 5 MS/s | 21,334 | 90,298 | 5,094 | |
+| settling | | 15,210 | 50,017 | 3,091 | |
+
+The new clock generator has 126 transistors against 178, and it took
+16 % of the points, 15 % of the iterations, 11 % of the equations and
+37 % of the analysis time out of that density run. The 20 runs of 256
+cycles took 86.7 core-minutes against 130.0 on dbc4c37, and none took
+over 5.5, against the plan's 4. The decks that did not change ran
+slower again: the sequencer bench, whose deck and circuit are the same as
+on dbc4c37, took 45 % longer, and the wakeup and rewake decks, whose
+clock generator is now the smaller one, 13 and 12 % longer. The run is
+therefore at 205 core-minutes against the budget of 200 and the target of
+180, and ci_budget stays in signoff/pending with these figures. Four
+attempts to bring it down are recorded: reltol = 5e-3 and 3e-3 in the
+256-cycle deck, both refused by the comparison of settings (design
+failures, section 5), the model's agreement taken from the density runs
+(commit dbc4c37), and this clock generator.

@@ -19,8 +19,13 @@ by current sources carrying a third of the input-branch current, and a
 switched-capacitor CMFB that is preset while the integrator is in reset. A
 20 fF capacitor per side samples x2 and feeds it, crossed, into the first
 integrator (g = 0.01), which moves the two zeros of the noise transfer
-function into the band. The first integrator is drawn in Magic. The block
-diagram is shown below.
+function into the band. The first integrator is drawn in Magic. The clock
+generator makes the two non-overlapping phases, their delayed copies for
+bottom-plate sampling, their complements, the comparator's strobe and the
+DAC lines from the gated clock, divided by two in 2.5 MS/s mode. It is
+drawn from gate cells of its own, 126 transistors, and each driver is
+sized for the load that its line drives. The block diagram is shown
+below.
 
 ```
             +---------+        +---------+        +--------+
@@ -33,6 +38,22 @@ diagram is shown below.
  clk, mode ------+-- clkgen (div2, 4 phases) <-- clk_en, rst
  ibias, en, mode --- bias (cascode mirror, vcm divider)
 ```
+
+The loads of the clock lines are given in the table below, as the charge
+that each line takes on its rising edge divided by vdd, at tt, in the two
+integrators with the first one extracted and the top level's wire
+estimates (`make phase-loads`, sources of commit 3485663). The
+complements load more because they drive the switches' 12 um PMOS. dacn
+and dacnb load as dacp and dacpb.
+
+| Line | Load (fF) | Line | Load (fF) |
+|---|---|---|---|
+| ph1 | 113 | ph1b | 164 |
+| ph1d | 85 | ph1db | 139 |
+| ph2 | 113 | ph2b | 173 |
+| ph2d | 54 | ph2db | 66 |
+| dacp | 66 | dacpb | 93 |
+| strobe | 5 | | |
 
 ## 2 Pins
 
@@ -78,28 +99,28 @@ co-simulated in Icarus behind its kit output drivers; every other
 transistor figure has every cell on transistors.
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_5m | at least 50 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
-| sndr_2m5 | at least 50 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
-| sndr_5m_stretch (stretch) | at least 54 dB | 52.63 | 52.36 | 52.24 | 52.65 | model (extracted int1) |
-| sndr_2m5_stretch (stretch) | at least 54 dB | 52.57 | 52.52 | 52.81 | 52.52 | model (extracted int1) |
-| model_agreement | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0 | model and extracted int1 |
+| sndr_5m | at least 50 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
+| sndr_2m5 | at least 50 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
+| sndr_5m_stretch (stretch) | at least 54 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
+| sndr_2m5_stretch (stretch) | at least 54 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
+| model_agreement | at most 2 %FS | 0.7812 | 0 | 0 | 0 | model and extracted int1 |
 | ota1_gain | at least 45 dB | 55.04 | 54.97 | 51.99 | 51.79 | schematic |
 | ota1_stability | at least 60 deg | 67.49 | 64.91 | 70.91 | 70.89 | schematic |
 | ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
-| settling | at most 0.1 % | 0.003332 | 0.004393 | 0.002702 | 0.004364 | extracted int1 |
+| settling | at most 0.1 % | 0 | 0.001223 | 4.437e-05 | 0.0004372 | extracted int1 |
 | density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
 | density | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1 |
 | density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
 | data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
-| cm1_wakeup | at most 10 mV | 2.865 | 4.903 | 2.466 | 0.3362 | extracted int1 |
-| cm2_wakeup | at most 10 mV | 2.1 | 5.594 | 3.914 | 1.022 | extracted int1 |
-| supply_current | at most 300 uA | 151.1 |  |  |  | extracted int1 |
-| supply_current_stretch (stretch) | at most 180 uA | 151.1 |  |  |  | extracted int1 |
-| powerdown_current | at most 2 uA |  |  |  | 0.01532 | extracted int1 |
+| cm1_wakeup | at most 10 mV | 3.808 | 5.013 | 6.471 | 2.437 | extracted int1 |
+| cm2_wakeup | at most 10 mV | 4.694 | 5.579 | 6.49 | 2.595 | extracted int1 |
+| supply_current | at most 300 uA | 148.9 |  |  |  | extracted int1 |
+| supply_current_stretch (stretch) | at most 180 uA | 148.9 |  |  |  | extracted int1 |
+| powerdown_current | at most 2 uA |  |  |  | 0.01478 | extracted int1 |
 | seq_bench | at most 0 | 0 |  |  |  | RTL |
 | seq_reset | at most 0 | 0 |  |  |  | RTL |
 | seq_route | at most 0 | 0 |  |  |  | routed netlist |
@@ -110,17 +131,17 @@ transistor figure has every cell on transistors.
 | ota2_gain | at least 40 dB | 60.66 | 59.75 | 56.34 | 56.72 | schematic |
 | density_valid | at least 3.15 and at most 3.35 us | 3.251 | 3.251 | 3.251 | 3.251 | extracted int1 |
 | density_valid_modes | at least 3.15 and at most 3.35 us | 3.251 |  |  |  | extracted int1 |
-| density_period | at least -0.1 and at most 0.1 ns | 0.001109 | 0.0003398 | 0.001258 | 0.0008242 | extracted int1 |
-| density_period_modes | at least -0.1 and at most 0.1 ns | 0.001109 |  |  |  | extracted int1 |
+| density_period | at least -0.1 and at most 0.1 ns | -7.422e-05 | -0.000293 | -0.0003125 | -1.563e-05 | extracted int1 |
+| density_period_modes | at least -0.1 and at most 0.1 ns | 0.0002031 |  |  |  | extracted int1 |
 | cmfb_settling | at most 2 us | 0.395 | 0.395 | 0.395 | 0.395 | schematic |
-| vcm_wakeup | at most 30 mV | 6.891 | 7.041 | 4.563 | 18.09 | extracted int1 |
-| reference_powerdown | at most 0.1 uA |  |  |  | 0.000549 | extracted int1 |
-| wakeup_rate | at most 1 % | 0.0004333 | 0.0006333 | 0.00045 | 0.0002833 | extracted int1 |
+| vcm_wakeup | at most 30 mV | 6.463 | 10.97 | 9.04 | 3.516 | extracted int1 |
+| reference_powerdown | at most 0.1 uA |  |  |  | 0.0004211 | extracted int1 |
+| wakeup_rate | at most 1 % | 0.0002 | 0.00085 | 0.0001833 | 6.667e-05 | extracted int1 |
 | wakeup_loop | at most 20 %FS | 3.333 | 3.333 | 3.333 | 3.333 | extracted int1 |
-| rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.484 | extracted int1 |
+| rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.488 | extracted int1 |
 | rewake_glitch_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | rewake_sleep_drop | at most 20 ns | 0.68 |  |  | 0.49 | extracted int1 |
-| rewake_sleep_low | at most 0.1 V | 3.128e-06 |  |  | 4.398e-05 | extracted int1 |
+| rewake_sleep_low | at most 0.1 V | 4.446e-05 |  |  | 9.548e-05 | extracted int1 |
 | rewake_second_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | bias_current | at least 4.75 and at most 5.25 uA | 5.036 | 4.94 | 4.988 | 5.106 | schematic |
 | bias_sink_current | at least 4.75 and at most 5.25 uA | 4.971 | 4.908 | 4.947 | 5.008 | schematic |
@@ -133,23 +154,23 @@ transistor figure has every cell on transistors.
 | comp_delay | at most 20 ns | 0.8161 | 1.234 | 1.081 | 0.6319 | schematic |
 | comp_sign | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | comp_offset | at least -15 and at most 15 mV | -10.69 |  |  |  | schematic |
-| clk_nonoverlap12 | at least 1 ns | 2.38 | 3.797 | 3.53 | 1.799 | schematic |
-| clk_nonoverlap21 | at least 1 ns | 2.393 | 3.736 | 3.556 | 1.705 | schematic |
-| clk_gap12 | at least 1 ns | 2.219 | 3.086 | 3.323 | 1.754 | schematic |
-| clk_gap21 | at least 1 ns | 2.227 | 3.028 | 3.341 | 1.641 | schematic |
-| clk_lag1 | at least 2 and at most 4 ns |  |  |  | 3.023 | schematic |
-| clk_lag2 | at least 2 and at most 4 ns |  |  |  | 3.062 | schematic |
-| clk_window | at least 85 ns | 93.65 | 90.77 | 91.04 | 95.04 | schematic |
-| clk_period | at least -0.1 and at most 0.1 ns | 0.04093 | 0.05537 | 0.01402 | 0.0002261 | schematic |
-| clk_strobe | at least 0 and at most 2 ns | 0.1932 | 0.4751 | 0.3585 | 0.1168 | schematic |
+| clk_nonoverlap12 | at least 1 ns | 1.8 | 2.854 | 2.553 | 1.314 | schematic |
+| clk_nonoverlap21 | at least 1 ns | 1.78 | 2.869 | 2.561 | 1.293 | schematic |
+| clk_gap12 | at least 1 ns | 1.8 | 2.85 | 2.55 | 1.31 | schematic |
+| clk_gap21 | at least 1 ns | 1.78 | 2.86 | 2.56 | 1.29 | schematic |
+| clk_lag1 | at least 2 and at most 4 ns |  |  |  | 2.579 | schematic |
+| clk_lag2 | at least 2 and at most 4 ns |  |  |  | 2.823 | schematic |
+| clk_window | at least 85 ns | 96.25 | 94.12 | 94.79 | 97.33 | schematic |
+| clk_period | at least -0.1 and at most 0.1 ns | -6.537e-13 | -0.01 | -0.01 | -6.537e-13 | schematic |
+| clk_strobe | at least 0 and at most 2 ns | 0.28 | 0.515 | 0.459 | 0.211 | schematic |
 | clk_dac | at most 0 | 0 | 0 | 0 | 0 | schematic |
-| clk_current | at most 25 uA | 22.94 |  |  |  | schematic |
-| clk_current_budget (stretch) | at most 15 uA | 22.94 |  |  |  | schematic |
-| clk_powerdown | at most 0.1 uA |  |  |  | 0.004668 | schematic |
-| clk_off_low | at most 0.1 V | 1.676e-07 | 1.695e-07 | 2.389e-07 | 3.407e-07 | schematic |
-| clk_mode_ph1 | at least 85 ns | 93.83 | 90.72 | 90.91 | 95.2 | schematic |
-| clk_mode_ph2 | at least 85 ns | 93.72 | 90.85 | 90.98 | 94.96 | schematic |
-| clk_mode_off | at most 0.1 V | 3.93e-07 | 2.979e-07 | 7.189e-07 | 6.057e-07 | schematic |
+| clk_current | at most 25 uA | 12.58 |  |  |  | schematic |
+| clk_current_budget (stretch) | at most 15 uA | 12.58 |  |  |  | schematic |
+| clk_powerdown | at most 0.1 uA |  |  |  | 0.004034 | schematic |
+| clk_off_low | at most 0.1 V | 4.328e-05 | 4.976e-05 | 5.279e-05 | 4.306e-05 | schematic |
+| clk_mode_ph1 | at least 85 ns | 96.41 | 94.28 | 94.76 | 97.48 | schematic |
+| clk_mode_ph2 | at least 85 ns | 96.26 | 94.15 | 94.82 | 97.27 | schematic |
+| clk_mode_off | at most 0.1 V | 0.0002273 | 0.0002319 | 0.0002307 | 0.0001681 | schematic |
 <!-- results end -->
 
 ## 5 Current
@@ -162,23 +183,23 @@ reported in both states, and the power-down row excludes it. The
 switched-capacitor CMFBs draw no static current.
 
 <!-- currents begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Block | State | Corner | Current, mode 0 (uA) |
 |---|---|---|---|
 | OTA1 with its shunts | operation | tt | 80 |
 | OTA2 | operation | tt | 34.9 |
 | comparator and SR latch | operation | tt | 0.44 |
-| clock generator with 200 fF loads | operation | tt | 22.9 |
+| clock generator with its counted loads | operation | tt | 12.6 |
 | bias, without the 5 uA into ibias | operation | tt | 10 |
 | sequencer, kit cells | operation | tt | 0.255 |
-| whole modulator, VDD and ibias | operation | tt | 151 |
-| references, larger of the two | operation | tt | 18.3 |
+| whole modulator, VDD and ibias | operation | tt | 149 |
+| references, larger of the two | operation | tt | 18.2 |
 | bias | power-down | ff_hot | 0.00278 |
-| clock generator, clock running | power-down | ff_hot | 0.00467 |
+| clock generator, clock running | power-down | ff_hot | 0.00403 |
 | sequencer, kit cells | power-down | ff_hot | 0.00661 |
-| whole modulator, VDD and ibias | power-down | ff_hot | 0.0152 |
-| references, larger of the two | power-down | ff_hot | 0.000549 |
+| whole modulator, VDD and ibias | power-down | ff_hot | 0.0147 |
+| references, larger of the two | power-down | ff_hot | 0.000421 |
 <!-- currents end -->
 
 ## 6 Wake-up
@@ -196,7 +217,7 @@ rises 50 ns before a clock edge, as the whole-modulator decks apply it.
 A low pulse on `en` drops `dvalid` at once and reruns the whole sequence,
 and a change of `mode` while running drops `dvalid` and reruns it in the
 new mode. The plot below shows the whole modulator waking at tt in 5 MS/s
-mode with a +0.5 FS input (wakeup deck).
+mode with a +0.5 FS input (wakeup deck, sources of commit 585c61b).
 
 ![wake-up](sdm_wakeup.png)
 
@@ -211,17 +232,17 @@ of seeded mismatch draws, applied at their worse signs. The tone is
 -6 dBFS at 19.9 kHz in 5 MS/s mode and 9.96 kHz in 2.5 MS/s mode, and the
 SNDR is taken over 65,536 samples with a Hann window. The table below gives
 the figure at each corner with the ideal loop on the same tone, from the
-`.ci/run` on commit dbc4c37.
+`.ci/run` on commit 585c61b.
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.0 | 1.52 | 3.77 | 89 | 26 | 9.1 | 11.3 | 52.63 | 52.57 | 53.35 |
-| ss_cold | 55.0 | 1.29 | 21.50 | 83 | 21 | 8.6 | 10.8 | 52.36 | 52.52 | 53.35 |
-| ss_hot | 52.0 | 1.22 | 24.44 | 95 | 27 | 9.7 | 12.3 | 52.24 | 52.81 | 53.35 |
-| ff_hot | 51.8 | 1.51 | 1.25 | 111 | 30 | 12.9 | 11.7 | 52.65 | 52.52 | 53.35 |
+| tt | 55.0 | 1.52 | 2.37 | 89 | 26 | 9.1 | 11.3 | 52.83 | 52.70 | 53.35 |
+| ss_cold | 55.0 | 1.29 | 16.26 | 83 | 21 | 8.6 | 10.8 | 52.80 | 52.89 | 53.35 |
+| ss_hot | 52.0 | 1.22 | 16.63 | 95 | 27 | 9.7 | 12.3 | 52.42 | 52.44 | 53.35 |
+| ff_hot | 51.8 | 1.51 | 0.91 | 111 | 30 | 12.9 | 11.7 | 52.57 | 52.59 | 53.35 |
 <!-- model end -->
 
 The loop alone gives 53.35 dB on this tone, so the circuit costs 0.5 to
@@ -247,16 +268,16 @@ logic co-simulated, and count the decision that each ph2 phase of the
 window uses.
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit dbc4c37 -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
 | tt | +0.5 | 191 | 192 | 0.78 |
 | tt | -0.5 | 64 | 65 | 0.78 |
-| ss_cold | +0.5 | 191 | 192 | 0.78 |
-| ss_cold | -0.5 | 64 | 65 | 0.78 |
-| ss_hot | +0.5 | 191 | 192 | 0.78 |
-| ss_hot | -0.5 | 64 | 65 | 0.78 |
+| ss_cold | +0.5 | 192 | 192 | 0.00 |
+| ss_cold | -0.5 | 65 | 65 | 0.00 |
+| ss_hot | +0.5 | 192 | 192 | 0.00 |
+| ss_hot | -0.5 | 65 | 65 | 0.00 |
 | ff_hot | +0.5 | 192 | 192 | 0.00 |
 | ff_hot | -0.5 | 65 | 65 | 0.00 |
 <!-- agreement end -->
@@ -302,8 +323,8 @@ plan expected. Each open item of the sign-off stands in signoff/pending.
 | Second integrator | leaves 1.3 to 24 % of its largest step at the end of its phase (ss_hot worst); the model applies the figure to every step, which is pessimistic for the smaller ones |
 | First-integrator offset | 2.6 to 4.5 mV one sigma against a 1 mV target; the density rows with mismatch still pass |
 | First-amplifier noise | 83 to 111 uV in band, 2.5 dB over the plan's budget at tt |
-| Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25; the clock generator draws 22.9 uA against 15 uA |
-| Crossings | at ss, 1.62 V, -40 C with fast passives one measured clock period misses its bound by 0.055 ns, set by the bench's time step |
+| Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25 |
+| Crossings | at the skewed crossings (sf and fs) vcm at the end of the reset lies up to 61.5 mV from the references' mid-point against 30 mV, and the OTAs' output common modes at data-valid up to 17.2 mV against 10 mV; the previous clock generator gave 53.0 and 15.7 mV there |
 | Sequencer layout | the flow synthesises the RTL itself (57 cells before buffering), where the simulated netlist has 48; both come from the same RTL |
-| CI time | `.ci/run` took 250 core-minutes against a budget of 200 on commit dbc4c37; the clock generator that sets most of a long run's cost is not rebuilt yet |
+| CI time | `.ci/run` took 205 core-minutes against a budget of 200 on commit 585c61b, with the clock generator rebuilt; its 256-cycle runs took up to 5.5 core-minutes each against 4 |
 | Later phase | the sinc decimator and the two-bit quantizer are not part of this design |

@@ -9,7 +9,6 @@
 
 .param mode = 0
 .param vcm = {(vrefp + vrefn) / 2}
-.param vh = {vdd / 2}
 
 vsupply vdd 0 {vdd}
 vcomp vdd_comp 0 {vdd}
@@ -131,6 +130,9 @@ let complement = abs(v(dacp) + v(dacpb) - vdd) + abs(v(dacn) + v(dacnb) - vdd)
 let dac_errors = 0
 let k = 1
 while k <= 3
+  * a window whose measure fails counts as two errors
+  let s = 0
+  let c = 1
   meas tran s find steer when v(ph2)=$&vh fall=$&k td=1950n
   meas tran c find complement when v(ph2)=$&vh fall=$&k td=1950n
   if s <= vdd * vdd / 2

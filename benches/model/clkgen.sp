@@ -4,7 +4,8 @@
 * The stimulus and loads of the clkgen bench, with dout held high so that
 * dacp follows ph2d. Phase 1 starts at the clk rise of 700 ns, or at once at
 * 5 MS/s, and every 400 ns from 700 ns in both modes, so the period that
-* starts near 1100 ns is measured. Every edge is its time at half supply after that phase 1 rise.
+* starts near 1100 ns is measured. Every edge is its time at half supply
+* after that phase 1 rise.
 
 .param vcm = {(vrefp + vrefn) / 2}
 

@@ -352,9 +352,9 @@ the extracted first integrator.
        density runs and the 8 repeated runs are gone, and the clock
        generator is rebuilt from gate cells with 126 transistors and
        drivers sized for the counted loads (README sections 1 and 9).
-       The .ci/run on commit 585c61b took 205 core-minutes, with the
-       256-cycle runs at 86.7 against 130.0, and ci_budget stays in
-       signoff/pending with the figures.
+       The .ci/runs on commits 585c61b and fa5d23b took 205 and 222
+       core-minutes, with the 256-cycle runs at 86.7 and 106.5 against
+       130.0, and ci_budget stays in signoff/pending with the figures.
    * - The crossing period miss is set by the bench's 0.2 ns step.
      - could hide a real period error
      - The period measured so that the step does not set it: 20 ps steps
@@ -408,8 +408,9 @@ the extracted first integrator.
        offsets in CI by the operating-point method, with 200-draw
        populations as make targets.
      - The README's CI table.
-     - Open. The clock generator is rebuilt, and the .ci/run on commit
-       585c61b took 205 core-minutes; ci_budget stays in signoff/pending.
+     - Open. The clock generator is rebuilt, and the .ci/runs on commits
+       585c61b and fa5d23b took 205 and 222 core-minutes; ci_budget stays
+       in signoff/pending.
    * - Neither the schematic nor Magic's extraction carries sa and sb, so
        a row meant to guard the drawing's stress cannot see it.
      - a row that passes while the layout is wrong

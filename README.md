@@ -697,7 +697,13 @@ HOME, took 1816 s on 8 cores and ended SIGNOFF PASS for both
 configurations; the shell's `time` gave 203.4 minutes of user and 1.7 of
 system time, 205.1 core-minutes, the sign-off's DRC, LVS, extraction,
 planted faults and the project's tests included (on dbc4c37, 2242 s and
-250.4; on e0ba6e0, 2046 s and 244). The long decks now print ngspice's
+250.4; on e0ba6e0, 2046 s and 244). The `.ci/run` on commit fa5d23b, whose
+decks differ from those of 585c61b only in the clock bench's check of the
+DAC lines, also ended SIGNOFF PASS, in 1926 s and 222.4 core-minutes
+(220.6 user, 1.8 system), with the 256-cycle runs at 106.5 (up to 6.6
+each), wakeup 33.3, sequencer 17.0, rewake 13.2 and settling 10.4.
+ngspice's counts at tt were exactly those of the table below, so the
+same runs varied by a fifth in CPU time between the two. The long decks now print ngspice's
 counts, and the run's counts at tt are given below, with those of the
 same density run on commit cabd490, with the previous clock generator,
 run by the same `signoff sim` command with the counts added to its deck.
@@ -713,13 +719,14 @@ run by the same `signoff sim` command with the counts added to its deck.
 The new clock generator has 126 transistors against 178, and it took
 16 % of the points, 15 % of the iterations, 11 % of the equations and
 37 % of the analysis time out of that density run. The 20 runs of 256
-cycles took 86.7 core-minutes against 130.0 on dbc4c37, and none took
-over 5.5, against the plan's 4. The decks that did not change ran
-slower again: the sequencer bench, whose deck and circuit are the same as
-on dbc4c37, took 45 % longer, and the wakeup and rewake decks, whose
-clock generator is now the smaller one, 13 and 12 % longer. The run is
-therefore at 205 core-minutes against the budget of 200 and the target of
-180, and ci_budget stays in signoff/pending with these figures. Four
+cycles took 86.7 core-minutes on 585c61b and 106.5 on fa5d23b, against
+130.0 on dbc4c37, with the longest at 5.5 and 6.6 against the plan's 4.
+The decks that did not change ran slower again on 585c61b: the sequencer
+bench, whose deck and circuit are the same as on dbc4c37, took 45 %
+longer, and the wakeup and rewake decks, whose clock generator is now the
+smaller one, 13 and 12 % longer. The run is therefore at 205 to 222
+core-minutes against the budget of 200 and the target of 180, and
+ci_budget stays in signoff/pending with these figures. Four
 attempts to bring it down are recorded: reltol = 5e-3 and 3e-3 in the
 256-cycle deck, both refused by the comparison of settings (design
 failures, section 5), the model's agreement taken from the density runs

@@ -162,6 +162,30 @@ model-sweeps: all
 	  --label "$(SWEEP_CORNER)" --levels-png doc/sdm_sndr_level.png \
 	  --spectrum-png doc/sdm_spectrum.png | tee build/model-sweeps.log
 
+# offset-population: 200 seeded mismatch draws of OTA1 in each mode and of
+# the comparator at each of the sign-off's corners, against the offsets of
+# the model bench, from studies/sdm_studies.toml, which CI does not
+# run. Log: build/signoff/offset-population.log.
+POPULATION_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+offset-population: all
+	@mkdir -p build/signoff
+	signoff sim studies/sdm_studies.toml offset_population \
+	  --corner $(POPULATION_CORNERS) -j $(JOBS) --out build/signoff/offset-population \
+	  > build/signoff/offset-population.log 2>&1; status=$$?; \
+	  cat build/signoff/offset-population.log; exit $$status
+
+# int2-pole: the second integrator's own pole over 24 cycles in both modes
+# at POLE_CORNERS, from studies/sdm_studies.toml. Log:
+# build/signoff/int2-pole.log.
+POLE_CORNERS ?= ff_hot
+
+int2-pole: all
+	@mkdir -p build/signoff
+	signoff sim studies/sdm_studies.toml int2_pole --corner $(POLE_CORNERS) -j $(JOBS) \
+	  --out build/signoff/int2-pole > build/signoff/int2-pole.log 2>&1; status=$$?; \
+	  cat build/signoff/int2-pole.log; exit $$status
+
 # model-ideal: the ideal loop on five tone bins, without and with the resonator
 model-ideal: model
 	$(PYTHON) scripts/run_model.py --build build/model ideal --g 0
@@ -188,7 +212,7 @@ clean:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: run test signoff mode-change phase-loads density-kit density-compare density-settings crossings \
-        model-sweeps model-ideal flow
+        model-sweeps model-ideal offset-population int2-pole flow
 
 run: all
 	signoff sim signoff/sdm.toml density --corner tt --samples 0 --at mode=0 --at vin=0.5

@@ -332,14 +332,59 @@ the extracted first integrator.
        shielded pair, g taken from the extraction.
      - LVS, the extracted offset row and the model's netlist figures.
      - Open. Not built yet.
+   * - The offset figures are one seed's 20 draws. That seed draws a
+       sigma of 2.8 to 2.9 mV for OTA1 against 2.08 mV from 200 draws, and
+       the circuit without mismatch has no systematic offset, so the
+       model's 8.6 to 12.9 mV is about 40 % pessimistic and its mean term
+       is sampling noise.
+     - misstates the SNDR and density margins
+     - Each offset's sigma from its devices' sensitivities: one copy a
+       device with its gate shifted by its threshold sigma, read from the
+       kit's mismatch expression; abs(nominal) + 3 sigma at the worse
+       sign. 200 seeded draws a corner as a make target.
+     - The model bench's offsets; make offset-population (each sigma
+       within 10 % of 200 draws at each corner); make model-sweeps.
+     - Run on 2026-12-24 (sources of commit SOURCES_COMMIT, schematic):
+       the bench's sigmas lie within 2.7 % of 200 draws for OTA1 in both
+       modes and for the comparator at every corner, 3 sigma 6.0 to
+       9.9 mV for OTA1 and 9.9 to 10.4 mV for the comparator (README
+       section 5). The window-start sweep at ss_hot puts 27 and 28 of 320
+       windows over 2 %FS, at up to 2.34 %FS, against 106 and 118 with one
+       seed's draws.
    * - The second integrator's settling deck steps x2 by 0.78 V where the
-       loop's largest step is about 0.5 V, and the model's b2 is a quarter
-       weak for it.
-     - misstates the model
-     - The deck's step from the loop's largest; OTA2 at about 1.5 times
-       its bias.
-     - A project row on int2's settling on that step (at most 1 %).
-     - Open. Not built yet.
+       loop's largest step is 0.48 to 0.52 V. OTA2 slews for the whole
+       window on the deck's step (24 % at ss_hot), the model applies that
+       loss to every step, and on the loop's largest step OTA2 still slews
+       for about 50 of 91 ns (0.84 %).
+     - misstates the model; thin margin
+     - The deck's step from the loop's largest, 0.52 V, and half of it;
+       OTA2 with every branch at 1.5 times its current and width.
+     - Project rows int2_settle_5m and int2_settle_2m5 on int2's
+       settling on that step (at most 1 %, every corner, both modes).
+     - Run on 2026-12-24 (model bench, sources of commit SOURCES_COMMIT,
+       schematic OTA2): at most 0.0055 % over the four corners in both
+       modes (ss_cold, 5 MS/s); OTA2's phase margin 64.9 deg at least and
+       its gain 53.4 dB at least over the crossings.
+   * - The model's second integrator is a quarter weak: a least-squares
+       fit of the circuit's difference equations to a 4,096-sample run at
+       ss_hot gave b2 = 0.499 (x1) and 0.506 (DAC) against the model's
+       0.377, which carries finding 21's 24 % as a gain loss on every
+       step. Fits at ff_hot and at 2.5 MS/s also gave x2 a pole of about
+       1.001.
+     - misstates the model (pessimistic)
+     - As finding 21; the model's settling follows the step that the loop
+       makes (a slew limit and a linear error fitted to two steps, applied
+       to each step). The pole studied on the block.
+     - The int2 settling rows on the loop's own step; make int2-pole.
+     - Run for the settling (as finding 21): the model's b2 now loses at
+       most 0.0055 % on the largest step. Open for the pole: make
+       int2-pole at ff_hot and tt on 2026-12-24 (schematic) gave the
+       block's own pole 1160 to 1280 ppm a cycle below 1 at ff_hot and
+       360 to 390 below at tt, a leak of the same order as the model's
+       (700 to 820 and 460 to 590 ppm), with the comparator's strobe and
+       the resonator's switches moving it by 35 and 150 ppm at most; the
+       1.001 of the fits is not in int2 and its loads, its source is not
+       found, and model_int2_pole stands in signoff/pending.
    * - CI repeats 8 long runs: the agreement bench ran its own copy of the
        density deck at the same corners and inputs. The clock generator is
        43 % of a long run's CPU.

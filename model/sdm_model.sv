@@ -24,6 +24,7 @@ module sdm_model (
     real vref_v, osr, a1, a2, g;
     real limit_v [1:2];
     real settle  [1:2];
+    real slew_v  [1:2];
     int  points  [1:2];
     real level_v [1:2][0:MAX_POINTS-1];
     real gain_db [1:2][0:MAX_POINTS-1];
@@ -37,7 +38,7 @@ module sdm_model (
     // -------------------------------------------------------------------------
     // Difference equations
     // -------------------------------------------------------------------------
-    real v, e1, e2, gain1, gain2, p1, p2, b1, b2, x1_next, x2_next;
+    real v, e1, e2, drive1, drive2, gain1, gain2, p1, p2, b1, b2, x1_next, x2_next;
 
     always @(posedge clk or posedge rst) begin
         if (rst) begin
@@ -53,18 +54,22 @@ module sdm_model (
             dout = x2 + offset_comp_v > 0.0;
             v    = dout ? vref_v : -vref_v;
 
-            // leak and charge gain at this sample's output levels
+            // inputs of the integrators
+            draw_noise(e1, e2);
+            drive1 = u + e1 + offset_int1_v - v;
+            drive2 = x1 + e2 - v;
+
+            // leak at this sample's output levels, charge gain for this step
             gain1 = open_loop_gain(1, magnitude(x1));
             gain2 = open_loop_gain(2, magnitude(x2));
             p1    = (1.0 + 1.0 / gain1) / (1.0 + (1.0 + a1) / gain1);
             p2    = (1.0 + 1.0 / gain2) / (1.0 + (1.0 + a2) / gain2);
-            b1    = a1 * (1.0 - settle[1]) / (1.0 + (1.0 + a1) / gain1);
-            b2    = a2 * (1.0 - settle[2]) / (1.0 + (1.0 + a2) / gain2);
+            b1    = a1 * (1.0 - settling_error(1, a1 * drive1)) / (1.0 + (1.0 + a1) / gain1);
+            b2    = a2 * (1.0 - settling_error(2, a2 * drive2)) / (1.0 + (1.0 + a2) / gain2);
 
             // integrators
-            draw_noise(e1, e2);
-            x1_next = clip(p1 * x1 + b1 * (u + e1 + offset_int1_v - v) - g * x2, limit_v[1]);
-            x2_next = clip(p2 * x2 + b2 * (x1 + e2 - v), limit_v[2]);
+            x1_next = clip(p1 * x1 + b1 * drive1 - g * x2, limit_v[1]);
+            x2_next = clip(p2 * x2 + b2 * drive2, limit_v[2]);
             x1      = x1_next;
             x2      = x2_next;
         end
@@ -83,6 +88,17 @@ module sdm_model (
         if (x < -limit)
             return -limit;
         return x;
+    endfunction
+
+    // A step beyond slew_v (slew rate times time constant) slews for
+    // (step - slew_v) / rate, one time constant per slew_v of extra step,
+    // and then settles linearly.
+    function automatic real settling_error(int k, real step);
+        real size;
+        size = magnitude(step);
+        if (size <= slew_v[k])
+            return settle[k];
+        return settle[k] * slew_v[k] / size * $exp(size / slew_v[k] - 1.0);
     endfunction
 
     // Gain in dB is interpolated linearly in the output level and held
@@ -213,6 +229,7 @@ module sdm_model (
         // An error of 1 or more leaves the integrator no charge gain, or a
         // reversed one, as a slewing amplifier can; it is applied as it is.
         settle[k]  = fetch_at_least({prefix, "settle"}, 0.0);
+        slew_v[k]  = fetch_above({prefix, "slew_v"}, 0.0);
 
         count = fetch({prefix, "points"});
         if (count != $rtoi(count) || count < 1 || count > MAX_POINTS)

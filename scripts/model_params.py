@@ -38,14 +38,29 @@ NETWORK_DB   = 1.0
 STEP_SLACK   = 0.2
 DITHER_V     = 1.5e-3
 
-# mismatch draws
-OTA_SEED     = 1
-COMP_SEED    = 2
-OTA_COPIES   = 20
-COMP_COPIES  = 10
+# Offsets from each device's sensitivity: a copy of the cell for each device,
+# its gate shifted by this many of its threshold sigmas. The comparator's
+# shift is large enough that the servo's readout, good to a few tenths of a
+# millivolt, is a small part of each change. An input transistor's copy must
+# read its shift back within READBACK of it.
+OFFSET_SHIFT = {"ota1": 1.0, "comp": 4.0}
+READBACK     = 0.05
+OFFSET_CELLS = {"ota1": "sdm_ota1", "comp": "sdm_comp"}
+# Every device of OTA1 is shifted. The comparator's copies shift the devices
+# with a drain or source on its latch's nodes, which set its trip point; its
+# buffers and set-reset latch act on a decision already made. With all 27 of
+# its devices shifted (model_params.py at tt on 2026-12-24, schematic), each
+# of those 16 had a share of 0.054 mV a sigma or less, 15 of them the same
+# way, which is the servo's readout, and the run took 80 s of CPU against 16.
+OFFSET_NODES = {"ota1": None, "comp": ("tail", "xn", "xp", "ln", "lp")}
+INPUT_PORTS  = ("inp", "inn")
 
-# largest steps of the settling decks: input and DAC level, differential
-SETTLE_STEPS = {1: (0.3, -0.6), 2: (0.96, -0.6)}
+# largest steps of the settling decks: input and DAC level, differential.
+# int2's is the loop's largest step of x2, 0.52 V (the ideal loop at -2 dBFS,
+# the largest from -1 to -3 dBFS); its deck also steps by half of it.
+INT2_STEP_V  = 0.52
+SETTLE_STEPS = {1: (0.3, -0.6), 2: (INT2_STEP_V / 0.5 - 0.6, -0.6)}
+HALF_STEP    = (INT2_STEP_V - 0.6, -0.6)
 
 # Outside signoff, ngspice gets the init file that signoff gives its decks,
 # so that the figures agree with the benches.
@@ -116,12 +131,25 @@ def read_corner(environ):
     return corner
 
 
-def mismatch_header(text, seed):
-    """The corner's header with the kit's mismatch switched on and a fixed seed."""
+def command_bench(environ):
+    """The corner and the run folder of a command bench that signoff starts."""
+    corner = read_corner(environ)
+    if not environ.get("SIGNOFF_DIR"):
+        raise ModelError("SIGNOFF_DIR is not set")
+    folder = pathlib.Path(environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return corner, folder
+
+
+def mismatch_header(text, seed=None):
+    """The corner's header with the kit's mismatch switched on, and a fixed
+    seed if one is given."""
     switch = re.compile(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$")
     if len(switch.findall(text)) != 1:
         raise ModelError("the header has no single '.param MC_MM_SWITCH=0' line")
     text = switch.sub(".param MC_MM_SWITCH=1", text)
+    if seed is None:
+        return text
     seed_line = re.compile(r"(?im)^\.option\s+seed\s*=.*$")
     if seed_line.search(text):
         return seed_line.sub(f".option seed={seed}", text)
@@ -331,6 +359,338 @@ def ratios(first, second):
 
 
 # -----------------------------------------------------------------------------
+# Threshold mismatch from the kit
+# -----------------------------------------------------------------------------
+# The kit's continuous models draw each transistor's mismatch once, as a
+# shift of its threshold (delvto), through one AGAUSS call. Its sigma is
+# the change of delvto for a unit draw, from the kit's own expressions.
+
+EXPRESSION_ITEM = re.compile(r"\s*(?:(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)"
+                             r"|([a-z_]\w*)|(\S))")
+KIT_FUNCTIONS   = ("sqrt", "agauss")
+INLINE_COMMENT  = re.compile(r"\s;.*$")
+
+
+def expression_items(text):
+    """Numbers, names and symbols of an expression, lower case. A number
+    with a unit suffix is refused, since its scale would be a guess."""
+    items, position, text = [], 0, text.lower().strip()
+    while position < len(text):
+        match = EXPRESSION_ITEM.match(text, position)
+        if not match or match.end() == position:
+            break
+        value, name, symbol = match.groups()
+        if value is not None:
+            if re.match(r"[a-z_]", text[match.end():match.end() + 1]):
+                raise ModelError(f"'{text}': a number with a unit suffix")
+            items.append(("number", float(value)))
+        elif name is not None:
+            items.append(("name", name))
+        elif symbol is not None:
+            if symbol not in "+-*/(),":
+                raise ModelError(f"'{text}': unknown operator '{symbol}'")
+            items.append(("symbol", symbol))
+        position = match.end()
+    return items
+
+
+def kit_value(text, lookup, draw, draws):
+    """Value of a kit expression. Names come from lookup, and
+    AGAUSS(nominal, variation, sigmas) gives nominal + draw*variation/sigmas,
+    counted in draws."""
+    text = text.strip()
+    if len(text) > 1 and (text[0], text[-1]) in (("{", "}"), ("'", "'")):
+        text = text[1:-1]
+    items = expression_items(text)
+    if not items:
+        raise ModelError("an empty expression")
+    position = 0
+
+    def peek(kind, value):
+        return position < len(items) and items[position] == (kind, value)
+
+    def take(kind=None, value=None):
+        nonlocal position
+        if position >= len(items):
+            raise ModelError(f"'{text}' ends early")
+        item = items[position]
+        if (kind and item[0] != kind) or (value and item[1] != value):
+            raise ModelError(f"'{text}': '{item[1]}' where {value or kind} was expected")
+        position += 1
+        return item
+
+    def total():
+        value = product()
+        while peek("symbol", "+") or peek("symbol", "-"):
+            sign = take()[1]
+            value = value + product() if sign == "+" else value - product()
+        return value
+
+    def product():
+        value = factor()
+        while peek("symbol", "*") or peek("symbol", "/"):
+            if take()[1] == "*":
+                value *= factor()
+            else:
+                divisor = factor()
+                if divisor == 0:
+                    raise ModelError(f"'{text}' divides by zero")
+                value /= divisor
+        return value
+
+    def factor():
+        if peek("symbol", "-") or peek("symbol", "+"):
+            return -factor() if take()[1] == "-" else factor()
+        kind, value = take()
+        if kind == "number":
+            return value
+        if kind == "symbol":
+            if value != "(":
+                raise ModelError(f"'{text}': '{value}' where a value was expected")
+            inner = total()
+            take("symbol", ")")
+            return inner
+        if not peek("symbol", "("):
+            return lookup(value)
+        if value not in KIT_FUNCTIONS:
+            raise ModelError(f"'{text}': unknown function {value}")
+        take("symbol", "(")
+        arguments = [total()]
+        while peek("symbol", ","):
+            take()
+            arguments.append(total())
+        take("symbol", ")")
+        return call(value, arguments)
+
+    def call(name, arguments):
+        if name == "sqrt":
+            if len(arguments) != 1 or arguments[0] < 0:
+                raise ModelError(f"'{text}': sqrt of {arguments}")
+            return math.sqrt(arguments[0])
+        if len(arguments) != 3 or arguments[2] == 0:
+            raise ModelError(f"'{text}': agauss takes nominal, variation and sigmas")
+        draws.append(name)
+        return arguments[0] + draw * arguments[1] / arguments[2]
+
+    value = total()
+    if position != len(items):
+        raise ModelError(f"'{text}': '{items[position][1]}' after the end")
+    return value
+
+
+def assignments(words, where):
+    """name: value text of 'name=value' words; None if a word is not one."""
+    found = {}
+    for word in words:
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"[a-z_]\w*", name) or not value:
+            return None
+        found[name] = value
+    return found
+
+
+def kit_lines(text):
+    return logical_lines("\n".join(INLINE_COMMENT.sub("", line)
+                                   for line in text.splitlines()))
+
+
+def read_kit(header_text, header_dir, models):
+    """Top-level parameters of the header and of each file it includes, and
+    the subcircuit of each model in models. A name given twice with
+    different values, or on a line that cannot be read, is kept as unknown."""
+    includes = re.findall(r"(?im)^\s*\.include\s+\"?([^\"\s]+)", header_text)
+    sources = [("header", header_text)]
+    for include in includes:
+        path = pathlib.Path(header_dir, include)
+        try:
+            sources.append((str(path), path.read_text(errors="replace")))
+        except OSError as error:
+            raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
+
+    params, unreadable, blocks = {}, set(), {}
+    for where, text in sources:
+        depth, block = 0, None
+        for line in kit_lines(text):
+            first = line.split(None, 1)[0].lower()
+            if first == ".subckt":
+                depth += 1
+                name = line.split()[1].lower()
+                if name in models:
+                    if name in blocks:
+                        raise ModelError(f"{name} is defined twice in the kit")
+                    block = blocks.setdefault(name, [])
+            elif first == ".ends":
+                depth, block = depth - 1, None
+            elif first == ".param" and not depth:
+                words = tokens(line.lower())
+                found = assignments(words[1:], where)
+                if found is None:
+                    unreadable.update(word.partition("=")[0] for word in words[1:])
+                    continue
+                for name, value in found.items():
+                    if params.get(name, value) != value:
+                        unreadable.add(name)
+                    params[name] = value
+            if block is not None:
+                block.append(line.strip().lower())
+    for model in models:
+        if model not in blocks:
+            raise ModelError(f"the kit files hold no subcircuit {model}")
+    return {"params": params, "unreadable": unreadable,
+            "devices": {name: kit_device(name, block) for name, block in blocks.items()}}
+
+
+def kit_device(name, block):
+    """Local parameters and delvto of one kit transistor, from the lines of
+    its subcircuit."""
+    draws = sum(line.count("agauss(") for line in block)
+    if draws != 1:
+        raise ModelError(f"{name}: the kit's subcircuit draws {draws} times, not once")
+    local = assignments([word for word in tokens(block[0])[2:] if "=" in word], name) or {}
+    elements = [tokens(line) for line in block[1:] if line.startswith("m")]
+    if len(elements) != 1:
+        raise ModelError(f"{name}: {len(elements)} transistors in the kit's subcircuit, not one")
+    values = assignments([word for word in elements[0] if "=" in word], name)
+    if values is None or "delvto" not in values:
+        raise ModelError(f"{name}: the kit's transistor has no readable delvto")
+    for line in block[1:]:
+        if line.startswith(".param"):
+            found = assignments(tokens(line)[1:], name)
+            if found is None:
+                raise ModelError(f"{name}: unreadable '.param' line in the kit")
+            local.update(found)
+    return {"local": local, "delvto": values["delvto"]}
+
+
+def threshold_sigma(kit, model, instance):
+    """Sigma (V) of a transistor's threshold: the change of the kit's delvto
+    for a unit draw, with instance's values (expressions) over the kit's
+    defaults. The mismatch must enter once and linearly."""
+    device = kit["devices"][model]
+    scopes = (instance, device["local"])
+
+    def evaluate(draw):
+        cache, active, draws = {}, set(), []
+
+        def lookup(name):
+            if name in cache:
+                return cache[name]
+            if name in active:
+                raise ModelError(f"{model}: {name} depends on itself")
+            active.add(name)
+            for scope in scopes:
+                if name in scope:
+                    cache[name] = kit_value(scope[name], lookup, draw, draws)
+                    break
+            else:
+                if name in kit["unreadable"] or name not in kit["params"]:
+                    raise ModelError(f"{model}: unknown name {name}")
+                cache[name] = kit_value(kit["params"][name], lookup, draw, draws)
+            active.discard(name)
+            return cache[name]
+
+        value = kit_value(device["delvto"], lookup, draw, draws)
+        if len(draws) != 1:
+            raise ModelError(f"{model}: delvto draws {len(draws)} times, not once")
+        return value
+
+    low, middle, high = (evaluate(draw) for draw in (-1.0, 0.0, 1.0))
+    sigma = abs(high - middle)
+    if abs(high - 2 * middle + low) > 1e-9 * max(sigma, 1e-12):
+        raise ModelError(f"{model}: delvto is not linear in its draw")
+    return sigma
+
+
+# -----------------------------------------------------------------------------
+# Copies with one gate shifted
+# -----------------------------------------------------------------------------
+def cell_models(cells, names):
+    """The models that the named cells' instances use other than the cells'
+    own subcircuits: the kit's devices."""
+    models = set()
+    for name in names:
+        if name not in cells:
+            raise ModelError(f"no subcircuit {name}")
+        for words in cells[name][1]:
+            position = [word for word in words[1:] if "=" not in word]
+            if words[0].startswith("x") and position and position[-1] not in cells:
+                models.add(position[-1])
+    return sorted(models)
+
+
+def cell_devices(cells, cell, kit):
+    """Each transistor of a flat cell: name, model, gate net, instance values
+    and threshold sigma (V)."""
+    if cell not in cells:
+        raise ModelError(f"no subcircuit {cell}")
+    devices = []
+    for words in cells[cell][1]:
+        if words[0].startswith("."):
+            continue
+        position = [word for word in words[1:] if "=" not in word]
+        if not words[0].startswith("x") or not position:
+            raise ModelError(f"{cell}: {words[0]} is not a kit transistor")
+        model = position[-1]
+        if model not in kit["devices"]:
+            raise ModelError(f"{cell}: {words[0]} is a {model}, not a kit transistor")
+        if len(position) != 5:
+            raise ModelError(f"{cell}: {words[0]} has {len(position) - 1} nets, not four")
+        values = assignments([word for word in words[1:] if "=" in word], words[0])
+        if values is None:
+            raise ModelError(f"{cell}: unreadable parameters on {words[0]}")
+        devices.append({"name": words[0], "model": model, "gate": position[1],
+                        "channel": (position[0], position[2]),
+                        "values": values, "sigma": threshold_sigma(kit, model, values)})
+    if not devices:
+        raise ModelError(f"{cell} holds no transistors")
+    return devices
+
+
+def shifted_cells(cells, cell, devices, scale):
+    """Subcircuits CELL_shiftK, each the cell with device K's gate driven
+    through a source of scale times its threshold sigma."""
+    ports, body = cells[cell]
+    nets = {word for words in body for word in words[1:] if "=" not in word}
+    if "shifted_gate" in nets or "vshift" in {words[0] for words in body}:
+        raise ModelError(f"{cell} already uses the name shifted_gate or vshift")
+    lines = [f"* {cell} with one gate shifted a copy, written by model_params.py"]
+    for number, device in enumerate(devices, 1):
+        lines.append(f".subckt {cell}_shift{number} {' '.join(ports)}")
+        for words in body:
+            if words[0] == device["name"]:
+                words = [words[0], words[1], "shifted_gate"] + words[3:]
+            lines.append(" ".join(words))
+        lines.append(f"vshift shifted_gate {device['gate']} {scale * device['sigma']:.6e}")
+        lines.append(f".ends {cell}_shift{number}")
+    return "\n".join(lines) + "\n"
+
+
+def offset_sensitivity(nominal, shifted, devices, scale):
+    """Mean, sigma and applied figure of an offset, from the nominal copy and
+    the copies shifted by scale sigmas of one device each, and each device's
+    share (V, signed)."""
+    if len(shifted) != len(devices):
+        raise ModelError(f"{len(shifted)} shifted copies for {len(devices)} devices")
+    shares = [(value - nominal) / scale for value in shifted]
+    sigma = math.sqrt(sum(share * share for share in shares))
+    return (nominal, sigma, abs(nominal) + 3 * sigma), shares
+
+
+def check_readback(name, devices, shares):
+    """An input transistor's shift is an input offset of the same size, so
+    its copy must read it back: a check of the readout at the shift used."""
+    inputs = [(device, share) for device, share in zip(devices, shares)
+              if device["gate"] in INPUT_PORTS]
+    if len(inputs) != 2:
+        raise ModelError(f"{name}: {len(inputs)} transistors on the inputs, not two")
+    for device, share in inputs:
+        if abs(abs(share) - device["sigma"]) > READBACK * device["sigma"]:
+            raise ModelError(f"{name}: {device['name']} shifted by"
+                             f" {device['sigma'] * 1e3:.3f} mV reads back"
+                             f" {abs(share) * 1e3:.3f} mV")
+
+
+# -----------------------------------------------------------------------------
 # Decks and runs
 # -----------------------------------------------------------------------------
 @dataclasses.dataclass
@@ -339,6 +699,8 @@ class Run:
     deck: str
     header: pathlib.Path
     params: dict
+    copies: list = dataclasses.field(default_factory=list)
+    include: pathlib.Path = None
     text: str = ""
     seconds: float = 0.0
 
@@ -350,10 +712,29 @@ def write_deck(run, folder, corner):
     except OSError as error:
         raise ModelError(f"{source}: cannot be read ({error.strerror})") from None
     lines = [title, f".include {run.header}", f".include {corner.netlist}"]
+    if run.include:
+        lines.append(f".include {run.include}")
     lines += [f".param {key} = {value!r}" for key, value in run.params.items()]
     path = folder / f"{run.name}.sp"
-    path.write_text("\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT)))
+    path.write_text("\n".join(lines) + "\n" + copy_lines(run, body.replace("$ROOT", str(ROOT))))
     return path
+
+
+def copy_lines(run, body):
+    """The deck's body with each '$COPY' line written once for each copy k,
+    with {k} and {cell} filled in, and $COPIES the list of copy numbers."""
+    marked = "$COPY " in body or "$COPIES" in body
+    if bool(run.copies) != marked:
+        raise ModelError(f"{run.name}: {len(run.copies)} copies for a deck"
+                         f" {'with' if marked else 'without'} copy lines")
+    lines = []
+    for line in body.splitlines():
+        if line.startswith("$COPY "):
+            lines += [line[6:].replace("{k}", str(k)).replace("{cell}", cell)
+                      for k, cell in enumerate(run.copies)]
+        else:
+            lines.append(line.replace("$COPIES", " ".join(map(str, range(len(run.copies))))))
+    return "\n".join(lines) + "\n"
 
 
 def check_log(name, text):
@@ -430,7 +811,7 @@ def sweep_points(name, text):
 
 
 def copy_values(name, text, copies, columns):
-    """The values of each numbered copy in its 'copy N value ...' line."""
+    """The values of each copy, numbered from 0, in its 'copy N value ...' line."""
     values = {}
     for line in text.splitlines():
         if line.startswith("copy "):
@@ -438,7 +819,7 @@ def copy_values(name, text, copies, columns):
             if len(words) != 2 + columns or not words[1].isdigit():
                 raise ModelError(f"{name}: unparsable line '{line.strip()}'")
             values[int(words[1])] = [number(word, name) for word in words[2:]]
-    if sorted(values) != list(range(1, copies + 1)):
+    if sorted(values) != list(range(copies)):
         raise ModelError(f"{name}: {len(values)} of {copies} copies reported")
     return [values[copy] for copy in sorted(values)]
 
@@ -542,6 +923,39 @@ def settling(name, found, step, ratio):
     return found["settle"]
 
 
+def slewing_error(linear, limit, step):
+    """Settling error of a step. Beyond the limit (slew rate times time
+    constant) the amplifier slews for (step - limit)/rate, one time constant
+    for each limit of extra step, and then settles linearly."""
+    step = abs(step)
+    if step <= limit:
+        return linear
+    return linear * limit / step * math.exp(step / limit - 1.0)
+
+
+def slewing_fit(name, small, large):
+    """Linear error and limit from the (step, error) of two steps."""
+    (step_a, error_a), (step_b, error_b) = small, large
+    if not 0 < step_a < step_b:
+        raise ModelError(f"{name}: steps of {step_a:.3f} and {step_b:.3f} V do not ascend")
+    if error_a <= 0 or error_b <= 0:
+        raise ModelError(f"{name}: a settling error of zero cannot be fitted")
+    ratio = error_b / error_a
+    if ratio <= 1.0:
+        return max(error_a, error_b), step_b
+    if ratio <= slewing_error(1.0, step_a, step_b):
+        low, high = step_a, step_b
+        for _ in range(60):
+            middle = (low + high) / 2
+            if slewing_error(1.0, middle, step_b) > ratio:
+                low = middle
+            else:
+                high = middle
+        return error_a, (low + high) / 2
+    limit = (step_b - step_a) / math.log(ratio * step_b / step_a)
+    return error_a * step_a / limit * math.exp(1.0 - step_a / limit), limit
+
+
 # -----------------------------------------------------------------------------
 # Output
 # -----------------------------------------------------------------------------
@@ -549,7 +963,8 @@ def params_text(corner, mode, values, dc_only):
     lines = [f"# model parameters at {corner.name}, mode {mode}, from block simulations",
              "# noise is estimated from .noise; levels are differential output volts"]
     if dc_only:
-        lines.append("# settle, noise and ktc not measured (--dc-only), written as 0")
+        lines.append("# settle, noise and ktc not measured (--dc-only), written as 0,"
+                     " and slew_v as the output limit")
     for key, value in values.items():
         text = str(value) if isinstance(value, int) else f"{value:.6g}"
         lines.append(f"{key} {text}")
@@ -561,7 +976,9 @@ def mode_values(base, mode, results, dc_only):
     for stage in (1, 2):
         limit, rows = results[f"table{stage}_m{mode}"]
         values[f"int{stage}_limit_v"] = limit
-        values[f"int{stage}_settle"] = 0.0 if dc_only else results[f"settle{stage}_m{mode}"]
+        linear, slew = (0.0, limit) if dc_only else results[f"slewing{stage}_m{mode}"]
+        values[f"int{stage}_settle"] = linear
+        values[f"int{stage}_slew_v"] = slew
         values[f"int{stage}_points"] = len(rows)
         for index, (level, _) in enumerate(rows):
             values[f"int{stage}_level_v_{index}"] = level
@@ -577,17 +994,37 @@ def mode_values(base, mode, results, dc_only):
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
+def offset_copies(corner, folder, dc_only):
+    """Each offset deck's copies, its file of shifted cells and its devices:
+    the nominal cell first and, unless dc_only, a copy for each device with
+    its gate shifted."""
+    if dc_only:
+        return {kind: ([cell], None, [], 1.0) for kind, cell in OFFSET_CELLS.items()}
+    cells = read_subcircuits([corner.netlist.read_text()])
+    models = cell_models(cells, OFFSET_CELLS.values())
+    kit = read_kit(mismatch_header(corner.header.read_text()), corner.header.parent, models)
+    found = {}
+    for kind, cell in OFFSET_CELLS.items():
+        devices = cell_devices(cells, cell, kit)
+        if OFFSET_NODES[kind]:
+            devices = [device for device in devices
+                       if set(device["channel"]) & set(OFFSET_NODES[kind])]
+        scale = OFFSET_SHIFT[kind]
+        include = folder / f"{cell}_shifted.spice"
+        include.write_text(shifted_cells(cells, cell, devices, scale))
+        copies = [cell] + [f"{cell}_shift{number}" for number in range(1, len(devices) + 1)]
+        found[kind] = (copies, include, devices, scale)
+    return found
+
+
 def plan(corner, folder, dc_only):
-    """Runs of the first stage, and a function giving those of the second."""
+    """Runs of the first stage, a function giving those of the second, and
+    the offset decks' copies."""
     nominal = corner.header
-    first = []
-    if not dc_only:
-        header_text = corner.header.read_text()
-        ota_header = folder / f"header_mismatch_seed{OTA_SEED}.spice"
-        comp_header = folder / f"header_mismatch_seed{COMP_SEED}.spice"
-        ota_header.write_text(mismatch_header(header_text, OTA_SEED))
-        comp_header.write_text(mismatch_header(header_text, COMP_SEED))
-        first.append(Run("offset_comp", "offset_comp", comp_header, {}))
+    copies = offset_copies(corner, folder, dc_only)
+    comp_copies, comp_include, _, _ = copies["comp"]
+    ota_copies, ota_include, _, _ = copies["ota1"]
+    first = [Run("offset_comp", "offset_comp", nominal, {}, comp_copies, comp_include)]
     for mode in MODES:
         if not dc_only:
             first.append(Run(f"clkgen_m{mode}", "clkgen", nominal, {"mode": mode}))
@@ -604,49 +1041,68 @@ def plan(corner, folder, dc_only):
                 edges = clock_edges(f"clkgen_m{mode}", figures(
                     f"clkgen_m{mode}", done[f"clkgen_m{mode}"].text,
                     ("period",) + EDGES + DAC_EDGES))
-                runs += [Run(f"settle_int{stage}_m{mode}", f"settle_int{stage}", nominal,
-                             {"mode": mode, **edges}) for stage in (1, 2)]
+                runs += [Run(f"settle_int1_m{mode}", "settle_int1", nominal,
+                             {"mode": mode, **edges}),
+                         Run(f"settle_int2_m{mode}", "settle_int2", nominal,
+                             {"mode": mode, "step": INT2_STEP_V, **edges})]
             for stage in (1, 2):
                 runs.append(Run(f"ota{stage}_gain_m{mode}", f"ota{stage}_gain", nominal,
                                 {"ibn_bias": bias[f"ibn{stage}_a"],
                                  "ibp_bias": bias[f"ibp{stage}_a"], "vcm_bias": bias["vcm_v"]}))
-            follower = {"ibn_bias": bias["ibn1_a"], "ibp_bias": bias["ibp1_a"],
-                        "vcm_bias": bias["vcm_v"]}
-            if dc_only:
-                runs.append(Run(f"offset_nominal_m{mode}", "offset_nominal", nominal, follower))
-            else:
-                runs.append(Run(f"offset_ota1_m{mode}", "offset_ota1", ota_header, follower))
+            runs.append(Run(f"offset_ota1_m{mode}", "offset_ota1", nominal,
+                            follower_params(bias), ota_copies, ota_include))
         return runs
 
-    return first, second
+    return first, second, copies
 
 
-def offsets(done, dc_only):
-    """Mean, sigma and applied figure of OTA1 in each mode and of the comparator."""
-    results = {}
-    if dc_only:
-        for mode in MODES:
-            name = f"offset_nominal_m{mode}"
-            found = figures(name, done[name].text,
-                            ("ota_offset_v", "comp_offset_v", "comp_spread_v"))
-            comp = comparator_offset(name, found["comp_offset_v"], found["comp_spread_v"])
-            results[f"offset_int1_m{mode}"] = offset_figure([found["ota_offset_v"]])
-            results.setdefault("offset_comp", offset_figure([comp]))
-        return results
+def follower_params(bias):
+    return {"ibn_bias": bias["ibn1_a"], "ibp_bias": bias["ibp1_a"], "vcm_bias": bias["vcm_v"]}
 
-    comp = copy_values("offset_comp", done["offset_comp"].text, COMP_COPIES, 2)
-    results["offset_comp"] = offset_figure([
-        comparator_offset(f"offset_comp copy {copy}", offset, spread)
-        for copy, (offset, spread) in enumerate(comp, 1)])
+
+def offsets(done, copies):
+    """Nominal offset, sigma and applied figure of OTA1 in each mode and of
+    the comparator, and each device's share of the sigma."""
+    results, shares = {}, {}
+    comp_copies, _, devices, scale = copies["comp"]
+    rows = copy_values("offset_comp", done["offset_comp"].text, len(comp_copies), 2)
+    values = [comparator_offset(f"offset_comp copy {copy}", offset, spread)
+              for copy, (offset, spread) in enumerate(rows)]
+    results["offset_comp"], shares["offset_comp"] = device_figure(
+        "offset_comp", values, devices, scale)
+    ota_copies, _, devices, scale = copies["ota1"]
     for mode in MODES:
         name = f"offset_ota1_m{mode}"
-        values = copy_values(name, done[name].text, OTA_COPIES, 1)
-        results[f"offset_int1_m{mode}"] = offset_figure([value for value, in values])
-    return results
+        values = [value for value, in copy_values(name, done[name].text, len(ota_copies), 1)]
+        results[f"offset_int1_m{mode}"], shares[name] = device_figure(
+            name, values, devices, scale)
+    return results, shares
 
 
-def evaluate(done, corner, caps, dc_only):
-    results = offsets(done, dc_only)
+def device_figure(name, values, devices, scale):
+    """An offset's figure from the nominal copy and the shifted copies,
+    after the input transistors' copies have read back their shift."""
+    if not devices:
+        return (values[0], 0.0, abs(values[0])), []
+    figure, shares = offset_sensitivity(values[0], values[1:], devices, scale)
+    check_readback(name, devices, shares)
+    return figure, shares
+
+
+def shares_text(shares, copies):
+    """Each device's share of each offset's sigma, largest first."""
+    lines = ["# each device's share of the offset for one threshold sigma (mV),"
+             " written by model_params.py"]
+    for name, values in shares.items():
+        devices = copies["comp" if name == "offset_comp" else "ota1"][2]
+        ranked = sorted(zip(devices, values), key=lambda item: -abs(item[1]))
+        lines += [f"{name} {device['name']} {share * 1e3:+.4f}" for device, share in ranked]
+    return "\n".join(lines) + "\n"
+
+
+def evaluate(done, corner, caps, dc_only, copies):
+    results, shares = offsets(done, copies)
+    results["shares"] = shares
     for mode in MODES:
         for stage in (1, 2):
             name = f"ota{stage}_gain_m{mode}"
@@ -668,8 +1124,20 @@ def evaluate(done, corner, caps, dc_only):
             name = f"settle_int{stage}_m{mode}"
             found = figures(name, done[name].text,
                             ("x_after_a_v", "x_start_v", "x_end_v", "x_held_v", "settle"))
-            results[f"settle{stage}_m{mode}"] = settling(name, found,
-                                                         SETTLE_STEPS[stage], ratio)
+            error = settling(name, found, SETTLE_STEPS[stage], ratio)
+            step = abs(found["x_held_v"] - found["x_start_v"])
+            results[f"settle{stage}_m{mode}"] = error
+            results[f"slewing{stage}_m{mode}"] = (error, step)
+            if stage == 2:
+                half = figures(name, done[name].text,
+                               ("xh_start_v", "xh_held_v", "settle_half"))
+                half = {"x_start_v": half["xh_start_v"], "x_held_v": half["xh_held_v"],
+                        "settle": half["settle_half"]}
+                half_error = settling(f"{name} half step", half, HALF_STEP, ratio)
+                half_step = abs(half["x_held_v"] - half["x_start_v"])
+                results[f"settle_half_m{mode}"] = half_error
+                results[f"slewing2_m{mode}"] = slewing_fit(name, (half_step, half_error),
+                                                           (step, error))
             name = f"ota{stage}_noise_m{mode}"
             noise = figures(name, done[name].text, ("noise_v", "network_gain_db"))
             gain = results[f"ota{stage}_gain_db_m{mode}"]
@@ -692,6 +1160,9 @@ def report(results, caps, dc_only):
             lines += [f"window_ns_m{mode} = {results[f'window_ns_m{mode}']:.2f}",
                       f"int1_settle_pct_m{mode} = {results[f'settle1_m{mode}'] * 100:.4g}",
                       f"int2_settle_pct_m{mode} = {results[f'settle2_m{mode}'] * 100:.4g}",
+                      f"int2_settle_half_pct_m{mode} = "
+                      f"{results[f'settle_half_m{mode}'] * 100:.4g}",
+                      f"int2_slew_v_m{mode} = {results[f'slewing2_m{mode}'][1]:.4f}",
                       f"noise1_uv_m{mode} = {results[f'noise1_v_m{mode}'] * 1e6:.2f}",
                       f"ktc1_uv_m{mode} = {results[f'ktc1_v_m{mode}'] * 1e6:.2f}",
                       f"noise2_uv_m{mode} = {results[f'noise2_v_m{mode}'] * 1e6:.2f}",
@@ -728,10 +1199,11 @@ def main(argv=None):
         caps = capacitor_ratios(corner)
         environ = spice_environment(folder)
 
-        first, second = plan(corner, folder, args.dc_only)
+        first, second, copies = plan(corner, folder, args.dc_only)
         done = simulate_all(first, folder, corner, environ, args.jobs)
         done.update(simulate_all(second(done), folder, corner, environ, args.jobs))
-        results = evaluate(done, corner, caps, args.dc_only)
+        results = evaluate(done, corner, caps, args.dc_only, copies)
+        (folder / "offset_shares.txt").write_text(shares_text(results["shares"], copies))
     except (ModelError, OSError) as error:
         print(f"model_params: {error}", file=sys.stderr)
         return 1

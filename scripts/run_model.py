@@ -39,11 +39,13 @@ a2              0.5
 g               {g}
 int1_limit_v    100
 int1_settle     0
+int1_slew_v     100
 int1_points     1
 int1_level_v_0  0
 int1_gain_db_0  200
 int2_limit_v    100
 int2_settle     0
+int2_slew_v     100
 int2_points     1
 int2_level_v_0  0
 int2_gain_db_0  200

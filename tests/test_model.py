@@ -166,10 +166,16 @@ def reference(params, dc_v, samples):
                     break
         return 10 ** (db / 20)
 
+    def settling(k, size):
+        linear, limit = p[f"int{k}_settle"], p[f"int{k}_slew_v"]
+        if size <= limit:
+            return linear
+        return linear * limit / size * math.exp(size / limit - 1)
+
     def step(k, a, x, drive):
         open_loop = gain(k, abs(x))
         leak = (1 + 1 / open_loop) / (1 + (1 + a) / open_loop)
-        charge = a * (1 - p[f"int{k}_settle"]) / (1 + (1 + a) / open_loop)
+        charge = a * (1 - settling(k, abs(a * drive))) / (1 + (1 + a) / open_loop)
         return leak * x + charge * drive
 
     def clip(x, limit):

@@ -222,6 +222,25 @@ def test_settling_with_half_the_step_fails():
         model_params.settling("settle", found, (0.3, -0.6), 0.5)
 
 
+@pytest.mark.parametrize("limit", [0.1, 0.2, 0.3])
+def test_slewing_fit_recovers_its_own_curve(limit):
+    linear, steps = 0.002, (0.26, 0.52)
+    errors = [model_params.slewing_error(linear, limit, step) for step in steps]
+    fitted = model_params.slewing_fit("int2", *zip(steps, errors))
+    assert fitted == pytest.approx((linear, limit), rel=1e-6)
+
+
+def test_slewing_fit_without_slewing_keeps_the_larger_error():
+    assert model_params.slewing_fit("int2", (0.26, 0.003), (0.52, 0.002)) == (0.003, 0.52)
+
+
+def test_slewing_fit_needs_ascending_steps_and_errors():
+    with pytest.raises(ModelError, match="ascend"):
+        model_params.slewing_fit("int2", (0.52, 0.002), (0.26, 0.003))
+    with pytest.raises(ModelError, match="zero"):
+        model_params.slewing_fit("int2", (0.26, 0.0), (0.52, 0.002))
+
+
 def clock(name):
     return model_params.figures(name, case(name), ("period",) + model_params.EDGES
                                 + model_params.DAC_EDGES)
@@ -294,3 +313,93 @@ def test_command_with_a_missing_netlist_fails(tmp_path):
     result = run(environ, tmp_path)
     assert result.returncode != 0
     assert "does not exist" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Offsets from each device's threshold sigma
+# -----------------------------------------------------------------------------
+def kit():
+    header = model_params.mismatch_header(case("header_kit.spice"))
+    return model_params.read_kit(header, CASES, ["test_nfet"])
+
+
+def comp_devices():
+    cells = model_params.read_subcircuits([case("comp_cell.spice")])
+    return cells, model_params.cell_devices(cells, "test_comp", kit())
+
+
+def test_threshold_sigma_follows_the_kit_expression():
+    # 5 mV um over sqrt(w*l), times the kit's length factor 0.04/l + 0.99
+    _, devices = comp_devices()
+    sigmas = {device["name"]: device["sigma"] for device in devices}
+    assert sigmas["xinp"] == pytest.approx(0.005 / 2 * 1.03)
+    assert sigmas["xtail"] == pytest.approx(0.005 / 1 * 1.07)
+    assert sigmas["xbuf"] == pytest.approx(0.005 / 0.5 * 1.15)
+
+
+def test_threshold_sigma_is_zero_with_mismatch_off():
+    header = case("header_kit.spice")
+    found = model_params.read_kit(header, CASES, ["test_nfet"])
+    assert model_params.threshold_sigma(found, "test_nfet", {"w": "4", "l": "1"}) == 0
+
+
+def test_cell_models_are_the_instances_outside_the_cells():
+    cells = model_params.read_subcircuits([case("comp_cell.spice")])
+    assert model_params.cell_models(cells, ["test_comp"]) == ["test_nfet"]
+
+
+def test_a_model_missing_from_the_kit_fails():
+    with pytest.raises(ModelError, match="no subcircuit nokit_nfet"):
+        model_params.read_kit(model_params.mismatch_header(case("header_kit.spice")),
+                              CASES, ["nokit_nfet"])
+
+
+@pytest.mark.parametrize("text", ["1.5u*2", "sqrt(", "cosh(1)", "1 $ 2"])
+def test_kit_expressions_that_cannot_be_read_fail(text):
+    with pytest.raises(ModelError):
+        model_params.kit_value(text, lambda name: 1.0, 0.0, [])
+
+
+def test_kit_expression_with_agauss_counts_its_draw():
+    draws = []
+    value = model_params.kit_value("{2*(1+agauss(0,3,3))/sqrt(4)}", lambda name: 1.0, 1.0, draws)
+    assert value == pytest.approx(2.0) and draws == ["agauss"]
+
+
+def test_shifted_copy_drives_one_gate_through_its_sigma():
+    cells, devices = comp_devices()
+    text = model_params.shifted_cells(cells, "test_comp", devices[1:2], 4.0)
+    lines = text.splitlines()
+    assert ".subckt test_comp_shift1 inp inn clk outp outn vdd vss" in lines
+    assert "xinp xn shifted_gate tail vss test_nfet w=4 l=1" in lines
+    assert any(line.startswith("vshift shifted_gate inp 1.03") for line in lines)
+    assert "xinn xp inn tail vss test_nfet w=4 l=1" in lines
+
+
+def test_offset_sigma_is_the_root_sum_of_the_shares():
+    _, devices = comp_devices()
+    figure, shares = model_params.offset_sensitivity(
+        1e-4, [1e-4 + 4 * 0.3e-3, 1e-4 - 4 * 0.4e-3, 1e-4, 1e-4], devices, 4.0)
+    assert shares == pytest.approx([0.3e-3, -0.4e-3, 0.0, 0.0])
+    assert figure == pytest.approx((1e-4, 0.5e-3, 1e-4 + 1.5e-3))
+
+
+def test_input_transistors_must_read_back_their_shift():
+    _, devices = comp_devices()
+    sigma = devices[1]["sigma"]
+    model_params.check_readback("c", devices, [0.0, sigma, -sigma * 1.04, 0.0])
+    with pytest.raises(ModelError, match="reads back"):
+        model_params.check_readback("c", devices, [0.0, sigma, -sigma * 1.1, 0.0])
+
+
+def test_copy_lines_write_each_copy():
+    run = model_params.Run("r", "d", None, {}, ["cell", "cell_shift1"])
+    body = "$COPY x{k} a{k} {cell}\n.save v(a0)\nforeach copy $COPIES\n"
+    assert model_params.copy_lines(run, body).splitlines() == [
+        "x0 a0 cell", "x1 a1 cell_shift1", ".save v(a0)", "foreach copy 0 1"]
+
+
+@pytest.mark.parametrize("copies, body", [([], "$COPY x{k} {cell}\n"), (["cell"], "x1 a b\n")])
+def test_copies_must_match_the_deck(copies, body):
+    with pytest.raises(ModelError, match="copies for a deck"):
+        model_params.copy_lines(model_params.Run("r", "d", None, {}, copies), body)

@@ -78,6 +78,7 @@ The sources are laid out as follows.
 | benches/ | ngspice decks, one per figure group, the model's block decks in benches/model, and the co-simulated view of the sequencer |
 | signoff/ | sign-off configurations (the modulator, and the drawn first integrator), the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, which CI does not run |
+| studies/ | the configuration of the block studies outside CI: the offsets' population and the second integrator's pole |
 | tests/ | the project's own tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures and the datasheet's plots |
 
@@ -414,10 +415,90 @@ first integrator extracted, in both modes:
 |---|---|---|
 | clkgen, bias | phase edges, bias currents | the clock generator and bias cell at the corner, for the other decks' phases and currents |
 | ota1_gain, ota2_gain | gain across the swing, output limit | DC sweep of each OTA with the bias cell's currents and a servo on its CMFB input; the limit is the output level where the incremental gain falls to 20 dB |
-| settle_int1, settle_int2 | settling error | each integrator's largest step, at the end of its phase against the value when the phase is held 1 us longer; int1 extracted, int2 loaded by the comparator and the resonator |
+| settle_int1, settle_int2 | settling error | each integrator's largest step, at the end of its phase against the value when the phase is held 1 us longer; int1 extracted, int2 loaded by the comparator and the resonator, on the loop's largest x2 step (0.52 V) and on half of it |
 | ota1_noise, ota2_noise | in-band noise | .noise in the integration network from fs/65536 to the band edge, referred to the integrator's input (an estimate: ngspice has no periodic noise analysis) |
-| offset_ota1, offset_comp | offsets | 20 OTA1 followers and 10 comparators with seeded mismatch draws, applied as abs(mean) + 3 sigma |
+| offset_ota1, offset_comp | offsets | the nominal OTA1 follower and comparator servo, and a copy for each device with its gate shifted by its threshold sigma from the kit's mismatch expression (4 sigmas in the comparator); the root sum of the changes is the sigma, applied as abs(nominal) + 3 sigma |
 | netlist | a1, a2, g | the capacitors of the simulated netlists, with the kit's area and edge capacitance |
+
+The second integrator's settling deck steps x2 by 0.52 V, the ideal
+loop's largest step (the largest from -1 to -3 dBFS), and, in a second
+copy, by half of it. The bench fits a slew limit and a linear error to the
+two: a step beyond the limit (slew rate times time constant) slews for one
+time constant per limit of extra step and then settles linearly. The model
+applies to each step that it makes the error of that step
+(settling_error in model/sdm_model.sv), where it applied the deck's one
+figure to every step before. The project rows int2_settle_5m and
+int2_settle_2m5 hold the error on the largest step at 1 % at most at every
+corner.
+
+The offsets come from each device's sensitivity. The kit draws each
+transistor's mismatch once, as a shift of its threshold, and
+scripts/model_params.py reads that shift's sigma for each device from the
+kit's own expression at the corner. The offset decks hold the nominal cell
+and one copy for each device with its gate driven through a source of that
+sigma (four sigmas in the comparator, so that the servo's readout of a few
+tenths of a millivolt is a small part of each change); the root sum of the
+changes is the offset's sigma, and abs(nominal) + 3 sigma is applied at
+the worse sign. Every device of OTA1 is shifted, and the comparator's 11
+devices on its latch's nodes. A copy whose input transistor is shifted
+must read its own shift back within 5 %. `make offset-population`
+(studies/sdm_studies.toml, outside CI) draws the kit's mismatch into 200
+OTA1 followers in each mode (ten seeds of 20) and 200 comparator servos
+(twenty seeds of 10), each copy its own instance, at each corner, runs the
+bench's own decks beside them, and holds the difference of the bench's
+sigma from the draws' within 10 %. Its run on 2026-12-24 (schematic cells,
+sources of commit SOURCES_COMMIT) gave the table below; every difference
+lies within 2.7 %. The draws' means, about 0.2 mV for OTA1 at every corner
+with the same seeds, lie within 1.5 standard errors of zero (sigma over
+the square root of 200, 0.15 mV); the circuit without mismatch has no
+offset.
+
+| Corner | Offset | Draws: mean (mV) | Draws: sigma (mV) | Draws: 3 sigma (mV) | Bench: abs(nominal) (mV) | Bench: sigma (mV) | Bench: 3 sigma (mV) | Difference of sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | OTA1, 5 MS/s | 0.16 | 2.08 | 6.26 | 0.00 | 2.04 | 6.14 | -1.9 % |
+| tt | OTA1, 2.5 MS/s | 0.18 | 2.20 | 6.60 | 0.00 | 2.16 | 6.49 | -1.6 % |
+| tt | comparator | -0.16 | 3.27 | 9.82 | 0.11 | 3.36 | 10.07 | +2.6 % |
+| ss_cold | OTA1, 5 MS/s | 0.17 | 2.02 | 6.07 | 0.00 | 2.00 | 6.01 | -0.9 % |
+| ss_cold | OTA1, 2.5 MS/s | 0.18 | 2.12 | 6.37 | 0.00 | 2.10 | 6.32 | -0.8 % |
+| ss_cold | comparator | -0.16 | 3.22 | 9.67 | 0.00 | 3.30 | 9.89 | +2.3 % |
+| ss_hot | OTA1, 5 MS/s | 0.17 | 2.19 | 6.58 | 0.00 | 2.14 | 6.42 | -2.4 % |
+| ss_hot | OTA1, 2.5 MS/s | 0.18 | 2.29 | 6.87 | 0.00 | 2.24 | 6.72 | -2.2 % |
+| ss_hot | comparator | -0.15 | 3.41 | 10.22 | 0.08 | 3.46 | 10.37 | +1.4 % |
+| ff_hot | OTA1, 5 MS/s | 0.19 | 2.86 | 8.58 | 0.00 | 2.91 | 8.73 | +1.7 % |
+| ff_hot | OTA1, 2.5 MS/s | 0.22 | 3.27 | 9.82 | 0.00 | 3.29 | 9.88 | +0.6 % |
+| ff_hot | comparator | -0.16 | 3.30 | 9.90 | 0.11 | 3.39 | 10.16 | +2.6 % |
+
+The largest shares of OTA1's sigma come from its mirror diodes M3 (1.0 mV
+each at tt, 5 MS/s), its mirror outputs M5 (0.71 mV), its sinks M7
+(0.56 mV) and its input pair (0.43 mV); the comparator's from its input
+pair (2.2 mV) and its latch's cross-coupled nfets (0.8 mV).
+
+Least-squares fits of the circuit's difference equations to long
+transistor records at ff_hot and in 2.5 MS/s mode gave x2 a pole of about
+1.001, growth of 0.1 % a cycle, which the model does not have (design
+review, finding 25). `make int2-pole` (studies/sdm_studies.toml,
+benches/model/pole_int2.sp, outside CI) clocks six copies of the second
+integrator from the clock generator with the DAC level held, each with x1
+50 mV above or below it, so that x2 ramps by 25 mV a cycle for 24 cycles,
+and fits x2[n+1] = p x2[n] + k to half the difference of each pair. One
+pair is loaded as in the loop, one has its comparator held in precharge
+and one has no resonator switching. Its run on 2026-12-24 (schematic,
+sources of commit SOURCES_COMMIT) gave p - 1 in ppm a cycle:
+
+| Corner | Mode | As in the loop | Comparator not strobed | No resonator | Model's leak over 0.075 to 0.6 V |
+|---|---|---|---|---|---|
+| tt | 5 MS/s | -390 | -377 | -381 | -504 to -591 |
+| tt | 2.5 MS/s | -361 | -354 | -361 | -438 to -497 |
+| ff_hot | 5 MS/s | -1162 | -1167 | -1229 | -733 to -821 |
+| ff_hot | 2.5 MS/s | -1280 | -1314 | -1430 | -678 to -741 |
+
+The block leaks, as the model does from OTA2's gain in its feedback
+network, by a few hundred ppm more or less than the model; the
+comparator's kickback and the resonator's sampling move the pole by
+35 and 150 ppm at most. The growth of the fits is therefore not in the
+second integrator and its loads, and its source is not found yet: it
+stands in signoff/pending as model_int2_pole. Its runs took 12.7 core-minutes at
+ff_hot and 12.2 at tt, both modes each, on a loaded machine.
 
 kT/C noise is taken as 4kT/Cs per sample, in band 1/25 of it. The model
 then runs 65,536 samples after 512 of warm-up with a -6 dBFS tone on bin
@@ -490,27 +571,32 @@ ss_hot by default, where the 5 MS/s figure is lowest) and then, for both modes w
 worst signs, the SNDR against the input level, the spectra at -6 dBFS, and
 the 256-cycle density over 40 window starts at +-0.5 FS for each sign
 combination of the measured offsets (design review, finding 5).
-Its run on 2026-12-24 (sources of commit 6ce502c, model fed by the
-schematic blocks and the extracted first integrator at ss_hot, whose
-figures the runs on 6ce502c and e0ba6e0 share) gave the results
+Its run on 2026-12-24 (sources of commit SOURCES_COMMIT, model fed by the
+schematic blocks and the extracted first integrator at ss_hot, with the
+offsets from the devices' sensitivities) gave the results
 below; the curve and the spectra are doc/sdm_sndr_level.png and
-doc/sdm_spectrum.png. The offsets at their worst signs were int1 +9.7 mV
-with the comparator at +12.3 mV in 5 MS/s mode, and +9.7 mV with -12.3 mV
-in 2.5 MS/s mode.
+doc/sdm_spectrum.png. The offsets at their worst signs were int1 +6.4 mV
+with the comparator at -10.5 mV in 5 MS/s mode, and -6.7 mV with
++10.5 mV in 2.5 MS/s mode.
 
 | Figure | 5 MS/s | 2.5 MS/s |
 |---|---|---|
-| SNDR at -6 dBFS | 52.24 dB | 52.81 dB |
-| Peak SNDR, and its input level | 53.94 dB at -3 dBFS | 54.57 dB at -3 dBFS |
-| SNDR at -10 dBFS | 49.86 dB | 50.54 dB |
-| 256-cycle windows over 2 %FS, of 320 | 106 | 118 |
-| Worst 256-cycle density error | 3.13 %FS | 3.13 %FS |
+| SNDR at -6 dBFS | 52.71 dB | 52.75 dB |
+| Peak SNDR, and its input level | 53.85 dB at -4 dBFS | 54.13 dB at -3 dBFS |
+| SNDR at -10 dBFS | 50.83 dB | 50.63 dB |
+| 256-cycle windows over 2 %FS, of 320 | 27 | 28 |
+| Worst 256-cycle density error | 2.34 %FS | 2.34 %FS |
 
-With the measured three-sigma offsets of the first integrator and the
-comparator, about a third of the window starts miss the density limit, by
-up to 3.13 %FS, where the plan expected none at 3 mV. This is the cost
-of the first integrator's offset (design failures, section 7, item 5); the
-density_mismatch row, on five seeded samples of the whole circuit, passes.
+With the population's three-sigma offsets, 27 and 28 of the 320 window
+starts (8.4 and 8.8 %) miss the density limit, by up to 2.34 %FS, where
+the plan expected none at 3 mV. The same sweep with one seed's twenty
+draws (9.7 mV for the first integrator and 12.3 mV for the comparator,
+commit 6ce502c) put 106 and 118 windows over the limit, at up to
+3.13 %FS. The ideal loop with g = 0.01 and 55 dB of gain puts 9 % of the
+windows past the limit at 6.2 mV of input offset (design review, finding
+17), so the figure follows the first integrator's offset, which is twice
+the plan's (design failures, section 7, item 5). The density_mismatch
+row, on five seeded samples of the whole circuit, passes.
 
 ## 6 Sequencer bench and flow
 
@@ -650,8 +736,11 @@ every cell on transistors, and `make density-compare` runs them as the
 sign-off does and compares the two (section 3). `make density-settings`
 runs them as the sign-off does against the same runs from the sources of
 a commit (`REF=`, default HEAD), to judge a change of the deck's settings
-(section 3). `make crossings` runs the crossings of section 7, and `make
-phase-loads` measures the loads of the clock lines (section 1). `make mode-change`
+(section 3). `make crossings` runs the crossings of section 7, `make
+phase-loads` measures the loads of the clock lines (section 1), `make
+offset-population` draws 200 seeded samples of OTA1 and the comparator
+against the model bench's offsets, and `make int2-pole` measures the
+second integrator's pole against the model's leak (both section 5). `make mode-change`
 toggles the mode pin of the running modulator and prints the shortest
 phases and the time until dvalid returns. Its run at tt on 2026-12-23
 (schematic, commit ceebd19) gave no ph1 or ph2 pulse shorter than

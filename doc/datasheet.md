@@ -225,10 +225,12 @@ mode with a +0.5 FS input (wakeup deck, sources of commit 585c61b).
 
 The SNDR comes from a real-number model of the loop whose parameters are
 simulated at each corner: each OTA's gain across its swing and its output
-limit, each integrator's settling error on its largest step, the noise
+limit, each integrator's settling on its largest step and on half of it
+(applied to each step as a slew limit and a linear error), the noise
 estimates of section 8, the capacitor ratios of the simulated netlists,
 and the offsets of the first integrator and the comparator at three sigma
-of seeded mismatch draws, applied at their worse signs. The tone is
+of the kit's mismatch, from each device's sensitivity (within 2.7 % of
+200 seeded draws at each corner), applied at their worse signs. The tone is
 -6 dBFS at 19.9 kHz in 5 MS/s mode and 9.96 kHz in 2.5 MS/s mode, and the
 SNDR is taken over 65,536 samples with a Hann window. The table below gives
 the figure at each corner with the ideal loop on the same tone, from the
@@ -251,8 +253,9 @@ oversampling ratio of 25 at -6 dBFS. The curve of SNDR against input level
 and the output spectra below come from the model with the block figures of
 ss_hot, the corner with the lowest SNDR in 5 MS/s mode (make model-sweeps);
 in 2.5 MS/s mode the lowest, 52.52 dB at ss_cold and ff_hot, lies within
-0.3 dB of ss_hot's. The peak SNDR is 53.9 dB in 5 MS/s mode and 54.6 dB in 2.5 MS/s mode,
-both at -3 dBFS, with the offsets at their worst signs.
+0.3 dB of ss_hot's. The peak SNDR is 53.9 dB in 5 MS/s mode at -4 dBFS and 54.1 dB in
+2.5 MS/s mode at -3 dBFS, with the offsets at their worst signs (make
+model-sweeps on 2026-12-24, sources of commit SOURCES_COMMIT).
 
 ![SNDR against input level](sdm_sndr_level.png)
 
@@ -320,8 +323,7 @@ plan expected. Each open item of the sign-off stands in signoff/pending.
 |---|---|
 | Layout | only the first integrator is drawn; the other blocks are simulated from their schematics with estimated wire loads, and there is no layout of the whole modulator |
 | Noise | estimates from .noise and kT/C, without the folding of wideband noise by the sampling |
-| Second integrator | leaves 1.3 to 24 % of its largest step at the end of its phase (ss_hot worst); the model applies the figure to every step, which is pessimistic for the smaller ones |
-| First-integrator offset | 2.6 to 4.5 mV one sigma against a 1 mV target; the density rows with mismatch still pass |
+| First-integrator offset | 2.0 to 3.3 mV one sigma (200 seeded draws at each corner) against a 1 mV target; at three sigma about 9 % of 256-cycle windows after a reset miss 2 %FS in the model at ss_hot, while the density rows with mismatch pass |
 | First-amplifier noise | 83 to 111 uV in band, 2.5 dB over the plan's budget at tt |
 | Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25 |
 | Crossings | at the skewed crossings (sf and fs) vcm at the end of the reset lies up to 61.5 mV from the references' mid-point against 30 mV, and the OTAs' output common modes at data-valid up to 17.2 mV against 10 mV; the previous clock generator gave 53.0 and 15.7 mV there |

@@ -219,8 +219,17 @@ with its cause and the fix that was kept.
    plates, x2 first swings about 1 V the wrong way and then slews back at
    about 10 mV/ns. The loop is insensitive to the second integrator's
    gain, because the one-bit quantizer sees only the sign of x2, so the
-   model applies the figure as a loss of charge gain on every step, which
-   is pessimistic for the smaller steps. OTA2 is not changed yet.
+   model applied the figure as a loss of charge gain on every step, which
+   is pessimistic for the smaller steps, and left its x2 swing a quarter
+   short of the transistors'. The step was also not one the loop makes:
+   the ideal loop's largest x2 step is 0.52 V, from -1 to -3 dBFS. The
+   deck now steps x2 by 0.52 V and by half of it, the model fits a slew
+   limit and a linear error to the two and applies them to each step that
+   it makes, and OTA2 carries 1.5 times its branch currents and widths.
+   The model bench's run of the sources of this change (2026-12-24,
+   schematic) gave 0.0055 % at most over the four corners in both modes,
+   held by the project rows int2_settle_5m and int2_settle_2m5 (at most
+   1 %).
 
 5. **The first integrator's offset is three times its target.** Twenty
    seeded draws of OTA1 give a sigma of 2.6 to 2.9 mV (4.5 mV at ff_hot)
@@ -230,6 +239,9 @@ with its cause and the fix that was kept.
    samples, but with the three-sigma offsets at ss_hot the model's run
    over 40 window starts (make model-sweeps) put 106 of 320 windows in
    5 MS/s mode and 118 in 2.5 MS/s mode over 2 %FS, at up to 3.13 %FS.
+   Those figures came from one seed's twenty draws, whose sigma lay 30 to
+   40 % above that of 200 draws (item 10); the population's 3 sigma is
+   6.1 to 9.8 mV.
 
 6. **OTA1's noise is 2.5 dB over its budget.** The in-band noise of OTA1
    from .noise is 89 uV at tt, 67.5 dB below a -6 dBFS tone against the
@@ -261,3 +273,21 @@ with its cause and the fix that was kept.
    hold OTA1 only inside it, while the gain and offset decks need it
    alone. The post script now adds OTA1's schematic netlist, the same
    file that the model bench simulates, where the run's cells lack it.
+
+10. **The offsets came from one seed's twenty draws.** The model bench took
+    abs(mean) + 3 sigma of 20 OTA1 draws and 10 comparator draws with one
+    seed each, and that seed drew a sigma of 2.6 to 3.0 mV for OTA1 at the
+    slow and typical corners where 200 draws give 2.0 to 2.3 mV, and 3.9
+    to 4.5 mV at ff_hot against 2.9 to 3.3 mV; the mean term was sampling
+    noise, since the circuit without mismatch has none.
+    The bench now shifts each device's gate by its threshold sigma, read
+    from the kit's own mismatch expression, one copy a device, and takes
+    the root sum of the changes; make offset-population checks it against
+    200 seeded draws at each corner (within 2.7 %, README section 5).
+
+11. **Shifting every comparator device cost five times the run.** The
+    first sensitivity deck held a copy for each of the comparator's 27
+    devices and took 80 s of CPU at tt against 16 s for ten draws. The 16
+    devices after the latch (its buffers and set-reset latch) each moved
+    the offset by no more than the servo's readout, 0.054 mV a sigma, so
+    the deck now shifts only the 11 devices on the latch's nodes, in 21 s.

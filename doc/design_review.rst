@@ -344,7 +344,7 @@ the extracted first integrator.
        sign. 200 seeded draws a corner as a make target.
      - The model bench's offsets; make offset-population (each sigma
        within 10 % of 200 draws at each corner); make model-sweeps.
-     - Run on 2026-12-24 (sources of commit SOURCES_COMMIT, schematic):
+     - Run on 2026-12-24 (sources of commit 5288466, schematic):
        the bench's sigmas lie within 2.7 % of 200 draws for OTA1 in both
        modes and for the comparator at every corner, 3 sigma 6.0 to
        9.9 mV for OTA1 and 9.9 to 10.4 mV for the comparator (README
@@ -361,7 +361,7 @@ the extracted first integrator.
        OTA2 with every branch at 1.5 times its current and width.
      - Project rows int2_settle_5m and int2_settle_2m5 on int2's
        settling on that step (at most 1 %, every corner, both modes).
-     - Run on 2026-12-24 (model bench, sources of commit SOURCES_COMMIT,
+     - Run on 2026-12-24 (model bench, sources of commit 5288466,
        schematic OTA2): at most 0.0055 % over the four corners in both
        modes (ss_cold, 5 MS/s); OTA2's phase margin 64.9 deg at least and
        its gain 53.4 dB at least over the crossings.

@@ -447,7 +447,7 @@ OTA1 followers in each mode (ten seeds of 20) and 200 comparator servos
 (twenty seeds of 10), each copy its own instance, at each corner, runs the
 bench's own decks beside them, and holds the difference of the bench's
 sigma from the draws' within 10 %. Its run on 2026-12-24 (schematic cells,
-sources of commit SOURCES_COMMIT) gave the table below; every difference
+sources of commit 5288466) gave the table below; every difference
 lies within 2.7 %. The draws' means, about 0.2 mV for OTA1 at every corner
 with the same seeds, lie within 1.5 standard errors of zero (sigma over
 the square root of 200, 0.15 mV); the circuit without mismatch has no
@@ -483,7 +483,7 @@ integrator from the clock generator with the DAC level held, each with x1
 and fits x2[n+1] = p x2[n] + k to half the difference of each pair. One
 pair is loaded as in the loop, one has its comparator held in precharge
 and one has no resonator switching. Its run on 2026-12-24 (schematic,
-sources of commit SOURCES_COMMIT) gave p - 1 in ppm a cycle:
+sources of commit 5288466) gave p - 1 in ppm a cycle:
 
 | Corner | Mode | As in the loop | Comparator not strobed | No resonator | Model's leak over 0.075 to 0.6 V |
 |---|---|---|---|---|---|
@@ -571,7 +571,7 @@ ss_hot by default, where the 5 MS/s figure is lowest) and then, for both modes w
 worst signs, the SNDR against the input level, the spectra at -6 dBFS, and
 the 256-cycle density over 40 window starts at +-0.5 FS for each sign
 combination of the measured offsets (design review, finding 5).
-Its run on 2026-12-24 (sources of commit SOURCES_COMMIT, model fed by the
+Its run on 2026-12-24 (sources of commit 5288466, model fed by the
 schematic blocks and the extracted first integrator at ss_hot, with the
 offsets from the devices' sensitivities) gave the results
 below; the curve and the spectra are doc/sdm_sndr_level.png and

@@ -255,7 +255,7 @@ ss_hot, the corner with the lowest SNDR in 5 MS/s mode (make model-sweeps);
 in 2.5 MS/s mode the lowest, 52.52 dB at ss_cold and ff_hot, lies within
 0.3 dB of ss_hot's. The peak SNDR is 53.9 dB in 5 MS/s mode at -4 dBFS and 54.1 dB in
 2.5 MS/s mode at -3 dBFS, with the offsets at their worst signs (make
-model-sweeps on 2026-12-24, sources of commit SOURCES_COMMIT).
+model-sweeps on 2026-12-24, sources of commit 5288466).
 
 ![SNDR against input level](sdm_sndr_level.png)
 

@@ -648,7 +648,7 @@ not run: ff and 85 C at 1.62 V with low passives (ff_hot_lowv), ss and
 -40 C at 1.62 V with low passives (ss_cold_fastrc), ff and 85 C at 1.98 V
 with high passives (ff_hot_slowrc), sf and fs at 1.62 V and -40 C
 (sf_cold, fs_cold), and sf and fs at 1.98 V and 85 C (sf_hot, fs_hot).
-The table gives its run on the sources of commit 3485663, with the blocks
+The table gives its run on 2026-12-24 on the sources of commit 5288466, with the blocks
 from their schematics and the first integrator extracted in the settling
 and wakeup decks. Where no crossing is named, the figure is the worst over all seven.
 A row that the sign-off holds at one corner only is printed but not
@@ -659,7 +659,7 @@ judged there.
 | ota1 | first-OTA DC gain | at least 45 dB | 49.3 dB | ff_hot_lowv | met |
 | ota1 | first-OTA phase margin | at least 60 deg | 60.6 deg | ss_cold_fastrc | met |
 | ota2 | second-OTA DC gain | at least 40 dB | 53.4 dB | ff_hot_lowv | met |
-| ota2 | second-OTA phase margin | at least 60 deg | 71.7 deg | ss_cold_fastrc | met |
+| ota2 | second-OTA phase margin | at least 60 deg | 64.9 deg | ss_cold_fastrc | met |
 | cmfb | common-mode settling from the preset | at most 2 us | 1.195 us | sf_cold | met |
 | comp | decision time, 1 mV | at most 20 ns | 1.23 ns | ss_cold_fastrc | met |
 | comp | wrong or lost decisions | 0 | 0 | | met |
@@ -678,10 +678,10 @@ judged there.
 | sequencer | current with enable low | at most 0.3 uA | 0.0067 uA | ff_hot_slowrc | met |
 | settling | first-integrator settling error | at most 0.1 % | 0.0032 % | sf_hot | met |
 | wakeup | enable to data-valid | at most 4 us | 3.252 us | ss_cold_fastrc | met |
-| wakeup | first-OTA common mode at data-valid | at most 10 mV | 17.2 mV | fs_cold, 2.5 MS/s | missed (signoff/pending) |
-| wakeup | second-OTA common mode at data-valid | at most 10 mV | 15.8 mV | fs_hot, 2.5 MS/s | missed (signoff/pending) |
-| wakeup | vcm at the end of the reset | at most 30 mV | 61.5 mV | fs_hot, 5 MS/s | missed (signoff/pending) |
-| wakeup | supply current | 300 uA at tt only | 187 uA | fs_hot | not judged off tt |
+| wakeup | first-OTA common mode at data-valid | at most 10 mV | 17.5 mV | fs_cold, 2.5 MS/s | missed (signoff/pending) |
+| wakeup | second-OTA common mode at data-valid | at most 10 mV | 15.0 mV | fs_hot, 2.5 MS/s | missed (signoff/pending) |
+| wakeup | vcm at the end of the reset | at most 30 mV | 61.9 mV | fs_hot, 5 MS/s | missed (signoff/pending) |
+| wakeup | supply current | 300 uA at tt only | 209 uA | fs_hot | not judged off tt |
 | wakeup | sample rate | at most 1 % | 0.00067 % | ss_cold_fastrc | met |
 | wakeup | loop's mean output against +0.5 FS | at most 20 %FS | 3.33 %FS | | met |
 
@@ -689,9 +689,15 @@ The clock bench places 20 ps steps from 0.5 ns before each clk rise to
 10 ns after it and reads four periods, so the step no longer sets the
 period, and every period lies within 0.01 ns of nominal.
 
+Against the run on the sources of commit 3485663, the OTA2 with every
+branch scaled by 1.5 lowers the second OTA's worst phase margin from 71.7
+to 64.9 deg and raises the whole modulator's current at fs_hot from 187 to
+209 uA; the wakeup deck's common-mode figures move by less than 1 mV, and
+every other figure is the same to the table's last digit.
+
 The wakeup deck misses its common-mode rows at the skewed crossings only
 (sf and fs). vcm at the end of the reset moves low at fs and high at sf,
-by 45 to 61 mV at 5 MS/s, and the OTAs' output common modes follow it.
+by 46 to 62 mV at 5 MS/s, and the OTAs' output common modes follow it.
 The same deck with the previous clock generator (commit cabd490, run at
 fs_hot in 5 MS/s mode and at fs_cold and sf_cold in 2.5 MS/s mode) gave
 53.0 mV for vcm and up to 15.7 mV for the common modes, so the miss is

@@ -364,7 +364,10 @@ the extracted first integrator.
      - Run on 2026-12-24 (model bench, sources of commit 5288466,
        schematic OTA2): at most 0.0055 % over the four corners in both
        modes (ss_cold, 5 MS/s); OTA2's phase margin 64.9 deg at least and
-       its gain 53.4 dB at least over the crossings.
+       its gain 53.4 dB at least over the crossings. The .ci/run on commit
+       a8510e7 gave the same 0.0055 %, OTA2's current 53.8 uA at tt
+       against 34.9 before, and the whole modulator's 168 uA, within the
+       180 uA stretch row.
    * - The model's second integrator is a quarter weak: a least-squares
        fit of the circuit's difference equations to a 4,096-sample run at
        ss_hot gave b2 = 0.499 (x1) and 0.506 (DAC) against the model's
@@ -399,7 +402,10 @@ the extracted first integrator.
        drivers sized for the counted loads (README sections 1 and 9).
        The .ci/runs on commits 585c61b and fa5d23b took 205 and 222
        core-minutes, with the 256-cycle runs at 86.7 and 106.5 against
-       130.0, and ci_budget stays in signoff/pending with the figures.
+       130.0; the .ci/run on commit a8510e7, with the same ngspice counts
+       within 0.6 %, took 110 core-minutes, the 256-cycle runs 50.3 and
+       none over 3.2. ci_budget stays in signoff/pending until repeated
+       runs meet the budget.
    * - The crossing period miss is set by the bench's 0.2 ns step.
      - could hide a real period error
      - The period measured so that the step does not set it: 20 ps steps
@@ -454,7 +460,8 @@ the extracted first integrator.
        populations as make targets.
      - The README's CI table.
      - Open. The clock generator is rebuilt, and the .ci/runs on commits
-       585c61b and fa5d23b took 205 and 222 core-minutes; ci_budget stays
+       585c61b, fa5d23b and a8510e7 took 205, 222 and 110 core-minutes
+       with the same ngspice counts; ci_budget stays
        in signoff/pending.
    * - Neither the schematic nor Magic's extraction carries sa and sb, so
        a row meant to guard the drawing's stress cannot see it.

@@ -87,9 +87,11 @@ The sources are laid out as follows.
 The table gives the worst value over the corners and modes that each row
 names, from two runs of `.ci/run` (`signoff run signoff/sdm.toml`). The
 schematic column is the run on commit e9fb029, with every block from its
-schematic and estimated wire loads, and the previous clock generator. The
-extracted column is the run on commit 585c61b, with the clock generator
-rebuilt from gate cells (section 1), where every whole-modulator deck
+schematic and estimated wire loads, the previous clock generator and the
+previous OTA2. The
+extracted column is the run on commit a8510e7, with the clock generator
+rebuilt from gate cells (section 1) and OTA2's branches scaled by 1.5
+(section 5), where every whole-modulator deck
 simulates the first integrator as Magic extracted it from its layout
 (capacitance only, with the fingers of each device joined, section 4) and
 every other block from its schematic. Its 256-cycle runs count the 256
@@ -100,76 +102,79 @@ ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). In the 256-cycle density
 runs the sequencer's logic was co-simulated in Icarus (section 3), with its
 output drivers on transistors; every other figure has every cell on
 transistors. A block bench (the OTAs) does not include the integrator, so
-it has no extracted figure.
+it has no extracted figure; the OTA rows of the schematic column come from
+the run on commit a8510e7, with the rebuilt OTA2.
 
 | Figure | Limit | Schematic, worst | Where | Extracted first integrator, worst | Where |
 |---|---|---|---|---|---|
-| SNDR, 5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.42 dB | ss_hot |
-| SNDR, 2.5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.44 dB | ss_hot |
-| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt, both inputs |
+| SNDR, 5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.69 dB | tt |
+| SNDR, 2.5 MS/s, -6 dBFS, model | at least 50 dB (stretch 54 dB) | | | 52.39 dB | ff_hot |
+| Model against transistors, 256-cycle density | at most 2 %FS | | | 0.78 %FS | tt and ss_cold, both inputs |
 | First-OTA DC gain | at least 45 dB | 51.8 dB | ff_hot, mode 0 | block bench | |
 | First-OTA phase margin in its integration network | at least 60 deg | 64.9 deg | ss_cold, mode 0 | block bench | |
-| Second-OTA phase margin in its integration network | at least 60 deg | 75.3 deg | tt, mode 0 | block bench | |
+| Second-OTA phase margin in its integration network | at least 60 deg | 69.3 deg | tt, mode 0 | block bench | |
 | First-integrator settling error, 5 MS/s (judged on the extracted layout) | at most 0.1 % | 0.0016 % | tt | 0.0012 % | ss_cold |
 | 256-cycle density error, +-0.5 FS, tt, both modes | at most 2 %FS | 0.78 %FS | tt, mode 0, +0.5 FS | 0.78 %FS | tt, +0.5 FS in both modes, -0.5 FS at 2.5 MS/s |
-| 256-cycle density error, +-0.5 FS, 5 MS/s, every corner | at most 2 %FS | 0.78 %FS | tt, ss_hot and ff_hot | 0.78 %FS | tt at +0.5 FS, the other corners at -0.5 FS |
+| 256-cycle density error, +-0.5 FS, 5 MS/s, every corner | at most 2 %FS | 0.78 %FS | tt, ss_hot and ff_hot | 0.78 %FS | tt and ss_cold at +0.5 FS, ss_hot and ff_hot at -0.5 FS |
 | 256-cycle density error with mismatch, 5 samples | at most 2 %FS | 1.56 %FS | tt, +0.5 FS, sample 4 | 1.56 %FS | tt, -0.5 FS, sample 3 |
 | Enable to data-valid | at most 4 us | 3.25 us | ss_cold, mode 1 | 3.252 us | ss_cold, mode 0 |
-| First-OTA output common mode at data-valid | at most 10 mV | 5.5 mV | tt, mode 0 | 6.5 mV | ss_hot, mode 1 |
-| Second-OTA output common mode at data-valid | at most 10 mV | 5.3 mV | ss_cold, mode 1 | 6.5 mV | ss_hot, mode 1 |
-| Supply current, 5 MS/s, VDD plus ibias | at most 300 uA (stretch 180 uA) | 148 uA | tt, mode 0 | 149 uA | tt, mode 0 |
+| First-OTA output common mode at data-valid | at most 10 mV | 5.5 mV | tt, mode 0 | 7.4 mV | ss_hot, mode 1 |
+| Second-OTA output common mode at data-valid | at most 10 mV | 5.3 mV | ss_cold, mode 1 | 5.0 mV | ss_hot, mode 1 |
+| Supply current, 5 MS/s, VDD plus ibias | at most 300 uA (stretch 180 uA) | 148 uA | tt, mode 0 | 168 uA | tt, mode 0 |
 | Power-down current, clock running | at most 2 uA | 0.015 uA | ff_hot, mode 0 | 0.015 uA | ff_hot, both modes |
 
-The run on commit 585c61b also holds the project's own rows of
-signoff/sdm.toml, all met: the second OTA's gain (56.3 dB at least), the
+The run on commit a8510e7 also holds the project's own rows of
+signoff/sdm.toml, all met: the second OTA's gain (56.2 dB at least), the
+second integrator's settling on the loop's largest step (0.0055 % at most,
+ss_cold, 5 MS/s, model bench), the
 CMFB's settling from its preset (0.395 us), vcm at the end of the reset
-within 11.0 mV of the references' mid-point (ss_cold, 2.5 MS/s; the
+within 11.7 mV of the references' mid-point (ss_cold, 2.5 MS/s; the
 divider is open in power-down), the references' current asleep
-(0.00042 uA at most, ff_hot), the sample rate and the loop's mean output
+(0.00047 uA at most, ff_hot), the sample rate and the loop's mean output
 over 30 samples after data-valid at every corner in both modes, the
 256-cycle runs' data-valid time (3.2508 to 3.2512 us) and mean period
-(within 0.0004 ns of 200 or 400 ns), the enable glitch, sleep and second
+(within 0.0003 ns of 200 or 400 ns), the enable glitch, sleep and second
 wake-up of the whole modulator, the bias currents and start-up, the
 sequencer's timing and leakage on kit-cell transistors, the comparator's
 decision time (1.23 ns), sign and offset (-10.7 mV three sigma over 20
 samples), and the clock generator's non-overlaps (1.29 ns at least, at
 ff_hot), lags, window (94.1 ns at least, at ss_cold), period, strobe, DAC
 lines, power-down and mode changes. The wakeup deck prints the
-references' current in operation: 18.2 uA at tt in 5 MS/s mode and
-17.2 uA in 2.5 MS/s mode, 15.1 to 20.0 uA over the corners. The clock
+references' current in operation: 18.3 uA at tt in 5 MS/s mode and
+17.2 uA in 2.5 MS/s mode, 15.1 to 19.9 uA over the corners. The clock
 generator draws 12.6 uA at tt with its counted loads, within the plan's
 15 uA. Open items are listed, with their reasons, in signoff/pending.
 
 The table below holds every row of signoff/sdm.toml at each corner, as the
 worst value over the modes, inputs and samples that the row names, from
-the `.ci/run` on commit 585c61b. Its source column names the netlist: the
+the `.ci/run` on commit a8510e7. Its source column names the netlist: the
 schematic of every block, the same with the first integrator extracted
 (extracted int1), or the model. The sequencer's rows come from its RTL and
 from its routed netlist (section 6).
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_5m | at least 50 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
-| sndr_2m5 | at least 50 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
-| sndr_5m_stretch (stretch) | at least 54 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
-| sndr_2m5_stretch (stretch) | at least 54 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
-| model_agreement | at most 2 %FS | 0.7812 | 0 | 0 | 0 | model and extracted int1 |
+| sndr_5m | at least 50 dB | 52.69 | 52.73 | 52.71 | 52.85 | model (extracted int1) |
+| sndr_2m5 | at least 50 dB | 52.66 | 52.91 | 52.75 | 52.39 | model (extracted int1) |
+| sndr_5m_stretch (stretch) | at least 54 dB | 52.69 | 52.73 | 52.71 | 52.85 | model (extracted int1) |
+| sndr_2m5_stretch (stretch) | at least 54 dB | 52.66 | 52.91 | 52.75 | 52.39 | model (extracted int1) |
+| model_agreement | at most 2 %FS | 0.7812 | 0.7812 | 0 | 0 | model and extracted int1 |
 | ota1_gain | at least 45 dB | 55.04 | 54.97 | 51.99 | 51.79 | schematic |
 | ota1_stability | at least 60 deg | 67.49 | 64.91 | 70.91 | 70.89 | schematic |
-| ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
+| ota2_stability | at least 60 deg | 69.29 | 69.29 | 72.9 | 73.56 | schematic |
 | settling | at most 0.1 % | 0 | 0.001223 | 4.437e-05 | 0.0004372 | extracted int1 |
 | density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
 | density | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1 |
 | density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
 | data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
-| cm1_wakeup | at most 10 mV | 3.808 | 5.013 | 6.471 | 2.437 | extracted int1 |
-| cm2_wakeup | at most 10 mV | 4.694 | 5.579 | 6.49 | 2.595 | extracted int1 |
-| supply_current | at most 300 uA | 148.9 |  |  |  | extracted int1 |
-| supply_current_stretch (stretch) | at most 180 uA | 148.9 |  |  |  | extracted int1 |
-| powerdown_current | at most 2 uA |  |  |  | 0.01478 | extracted int1 |
+| cm1_wakeup | at most 10 mV | 4.134 | 5.536 | 7.395 | 2.02 | extracted int1 |
+| cm2_wakeup | at most 10 mV | 2.617 | 3.517 | 4.985 | 1.408 | extracted int1 |
+| supply_current | at most 300 uA | 167.8 |  |  |  | extracted int1 |
+| supply_current_stretch (stretch) | at most 180 uA | 167.8 |  |  |  | extracted int1 |
+| powerdown_current | at most 2 uA |  |  |  | 0.01494 | extracted int1 |
 | seq_bench | at most 0 | 0 |  |  |  | RTL |
 | seq_reset | at most 0 | 0 |  |  |  | RTL |
 | seq_route | at most 0 | 0 |  |  |  | routed netlist |
@@ -177,20 +182,20 @@ from its routed netlist (section 6).
 | seq_hold_slow | at least 0 ns | 0.63 |  |  |  | routed netlist |
 | seq_setup_fast | at least 0 ns | 19.86 |  |  |  | routed netlist |
 | seq_hold_fast | at least 0 ns | 0.155 |  |  |  | routed netlist |
-| ota2_gain | at least 40 dB | 60.66 | 59.75 | 56.34 | 56.72 | schematic |
+| ota2_gain | at least 40 dB | 59.97 | 59.07 | 56.23 | 56.7 | schematic |
 | density_valid | at least 3.15 and at most 3.35 us | 3.251 | 3.251 | 3.251 | 3.251 | extracted int1 |
 | density_valid_modes | at least 3.15 and at most 3.35 us | 3.251 |  |  |  | extracted int1 |
-| density_period | at least -0.1 and at most 0.1 ns | -7.422e-05 | -0.000293 | -0.0003125 | -1.563e-05 | extracted int1 |
-| density_period_modes | at least -0.1 and at most 0.1 ns | 0.0002031 |  |  |  | extracted int1 |
+| density_period | at least -0.1 and at most 0.1 ns | 0.0001367 | -0.0002148 | -0.000125 | -1.172e-05 | extracted int1 |
+| density_period_modes | at least -0.1 and at most 0.1 ns | 0.0001953 |  |  |  | extracted int1 |
 | cmfb_settling | at most 2 us | 0.395 | 0.395 | 0.395 | 0.395 | schematic |
-| vcm_wakeup | at most 30 mV | 6.463 | 10.97 | 9.04 | 3.516 | extracted int1 |
-| reference_powerdown | at most 0.1 uA |  |  |  | 0.0004211 | extracted int1 |
-| wakeup_rate | at most 1 % | 0.0002 | 0.00085 | 0.0001833 | 6.667e-05 | extracted int1 |
+| vcm_wakeup | at most 30 mV | 6.717 | 11.69 | 9.743 | 3.3 | extracted int1 |
+| reference_powerdown | at most 0.1 uA |  |  |  | 0.0004747 | extracted int1 |
+| wakeup_rate | at most 1 % | 8.333e-05 | 0.0006667 | 4.167e-05 | 0.0001 | extracted int1 |
 | wakeup_loop | at most 20 %FS | 3.333 | 3.333 | 3.333 | 3.333 | extracted int1 |
 | rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.488 | extracted int1 |
 | rewake_glitch_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | rewake_sleep_drop | at most 20 ns | 0.68 |  |  | 0.49 | extracted int1 |
-| rewake_sleep_low | at most 0.1 V | 4.446e-05 |  |  | 9.548e-05 | extracted int1 |
+| rewake_sleep_low | at most 0.1 V | 4.459e-05 |  |  | 9.613e-05 | extracted int1 |
 | rewake_second_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | bias_current | at least 4.75 and at most 5.25 uA | 5.036 | 4.94 | 4.988 | 5.106 | schematic |
 | bias_sink_current | at least 4.75 and at most 5.25 uA | 4.971 | 4.908 | 4.947 | 5.008 | schematic |
@@ -220,6 +225,8 @@ from its routed netlist (section 6).
 | clk_mode_ph1 | at least 85 ns | 96.41 | 94.28 | 94.76 | 97.48 | schematic |
 | clk_mode_ph2 | at least 85 ns | 96.26 | 94.15 | 94.82 | 97.27 | schematic |
 | clk_mode_off | at most 0.1 V | 0.0002273 | 0.0002319 | 0.0002307 | 0.0001681 | schematic |
+| int2_settle_5m | at most 1 % | 0.0005393 | 0.005478 | 0.001891 | 0.0006538 | model (extracted int1) |
+| int2_settle_2m5 | at most 1 % | 0.0004033 | 0.0002503 | 0.0004809 | 0.0005949 | model (extracted int1) |
 <!-- results end -->
 
 ## 3 Sequencer views
@@ -510,18 +517,18 @@ worst combination is the row's figure. The bench also prints the ideal
 loop on the same tone, without and with the resonator.
 
 The table below gives the main block figures in 5 MS/s mode and the SNDR in
-both modes at each corner, from the `.ci/run` on commit 585c61b (model fed by
+both modes at each corner, from the `.ci/run` on commit a8510e7 (model fed by
 the schematic blocks and the extracted first integrator).
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.0 | 1.52 | 2.37 | 89 | 26 | 9.1 | 11.3 | 52.83 | 52.70 | 53.35 |
-| ss_cold | 55.0 | 1.29 | 16.26 | 83 | 21 | 8.6 | 10.8 | 52.80 | 52.89 | 53.35 |
-| ss_hot | 52.0 | 1.22 | 16.63 | 95 | 27 | 9.7 | 12.3 | 52.42 | 52.44 | 53.35 |
-| ff_hot | 51.8 | 1.51 | 0.91 | 111 | 30 | 12.9 | 11.7 | 52.57 | 52.59 | 53.35 |
+| tt | 55.0 | 1.52 | 0.00 | 89 | 26 | 6.1 | 10.2 | 52.69 | 52.66 | 53.35 |
+| ss_cold | 55.0 | 1.29 | 0.01 | 83 | 21 | 6.0 | 9.9 | 52.73 | 52.91 | 53.35 |
+| ss_hot | 52.0 | 1.22 | 0.00 | 95 | 27 | 6.4 | 10.5 | 52.71 | 52.75 | 53.35 |
+| ff_hot | 51.8 | 1.51 | 0.00 | 111 | 30 | 8.7 | 10.3 | 52.85 | 52.39 | 53.35 |
 <!-- model end -->
 
 The ideal loop gives 49.6 dB without the resonator and 53.2 dB with it,
@@ -547,17 +554,17 @@ file for a command bench only, and adds OTA1's schematic, which the
 extracted first integrator holds only inside itself. It prints
 model_ones and model_diff_pct, and nothing for the 2.5 MS/s runs or the
 mismatch samples, which the row does not hold. The table below gives the
-`.ci/run` on commit 585c61b (5 MS/s, sequencer co-simulated as logic).
+`.ci/run` on commit a8510e7 (5 MS/s, sequencer co-simulated as logic).
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
 | tt | +0.5 | 191 | 192 | 0.78 |
 | tt | -0.5 | 64 | 65 | 0.78 |
-| ss_cold | +0.5 | 192 | 192 | 0.00 |
-| ss_cold | -0.5 | 65 | 65 | 0.00 |
+| ss_cold | +0.5 | 191 | 192 | 0.78 |
+| ss_cold | -0.5 | 64 | 65 | 0.78 |
 | ss_hot | +0.5 | 192 | 192 | 0.00 |
 | ss_hot | -0.5 | 65 | 65 | 0.00 |
 | ff_hot | +0.5 | 192 | 192 | 0.00 |
@@ -567,7 +574,8 @@ mismatch samples, which the row does not hold. The table below gives the
 ### Sweeps
 
 `make model-sweeps` runs the model bench at one corner (SWEEP_CORNER,
-ss_hot by default, where the 5 MS/s figure is lowest) and then, for both modes with the offsets at their
+ss_hot by default, where the 5 MS/s figure was lowest before OTA2 was
+rebuilt; in the `.ci/run` on commit a8510e7 tt's lies 0.02 dB below it) and then, for both modes with the offsets at their
 worst signs, the SNDR against the input level, the spectra at -6 dBFS, and
 the 256-cycle density over 40 window starts at +-0.5 FS for each sign
 combination of the measured offsets (design review, finding 5).
@@ -760,32 +768,34 @@ The table below gives each bench's core-minutes, from
 `scripts/bench_minutes.py`, in the runs of `.ci/run` on 8 cores on commit
 e0ba6e0, with the model's agreement as its own bench, on commit dbc4c37,
 where the agreement comes from the density runs and the agreement bench
-with its 8 runs of 256 cycles is gone, and on commit 585c61b, with the
-clock generator rebuilt from gate cells (section 1). A command bench is
+with its 8 runs of 256 cycles is gone, on commit 585c61b, with the
+clock generator rebuilt from gate cells (section 1), and on commit
+a8510e7, with OTA2's branches scaled by 1.5 and the offsets taken from
+the devices' sensitivities (section 5). A command bench is
 timed from its command line to its log, on one thread, and a deck from
 its deck to its log, without its post script.
 
-| Bench | Runs | e0ba6e0 | dbc4c37 | 585c61b | Longest run, 585c61b (min) |
-|---|---|---|---|---|---|
-| density | 20 | 102.5 | 130.0 | 86.7 | 5.5 |
-| agreement | 8 | 44.0 | | | |
-| wakeup | 8 | 27.1 | 34.1 | 38.5 | 5.3 |
-| sequencer | 8 | 8.8 | 13.2 | 19.1 | 2.5 |
-| rewake | 2 | 9.9 | 13.7 | 15.4 | 8.0 |
-| settling | 4 | 10.7 | 15.6 | 8.0 | 2.1 |
-| comp_offset | 20 | 7.0 | 7.4 | 7.7 | 0.5 |
-| clkgen | 8 | 4.6 | 4.4 | 6.5 | 1.0 |
-| model | 4 | 5.5 | 7.0 | 5.2 | 1.5 |
-| clkgen_mode | 4 | 2.9 | 3.3 | 2.1 | 0.5 |
-| seq_flow | 1 | 1.4 | 1.6 | 1.8 | 1.8 |
-| cmfb | 8 | 1.3 | 1.4 | 1.6 | 0.2 |
-| clkgen_off | 8 | 1.5 | 1.6 | 1.2 | 0.2 |
-| comp | 4 | 0.9 | 0.9 | 1.0 | 0.3 |
-| powerdown | 2 | 0.2 | 0.3 | 0.6 | 0.3 |
-| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.7 | 0.6 | 0.0 |
-| seq_bench | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
-| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.1 |
-| all | 145, 137, 137 | 229.1 | 235.4 | 196.4 | |
+| Bench | Runs | e0ba6e0 | dbc4c37 | 585c61b | a8510e7 | Longest run, a8510e7 (min) |
+|---|---|---|---|---|---|---|
+| density | 20 | 102.5 | 130.0 | 86.7 | 50.3 | 3.2 |
+| agreement | 8 | 44.0 | | | | |
+| wakeup | 8 | 27.1 | 34.1 | 38.5 | 18.1 | 2.5 |
+| sequencer | 8 | 8.8 | 13.2 | 19.1 | 6.8 | 0.9 |
+| rewake | 2 | 9.9 | 13.7 | 15.4 | 5.7 | 2.9 |
+| settling | 4 | 10.7 | 15.6 | 8.0 | 4.0 | 1.1 |
+| comp_offset | 20 | 7.0 | 7.4 | 7.7 | 4.1 | 0.2 |
+| clkgen | 8 | 4.6 | 4.4 | 6.5 | 3.5 | 0.5 |
+| model | 4 | 5.5 | 7.0 | 5.2 | 4.3 | 1.1 |
+| clkgen_mode | 4 | 2.9 | 3.3 | 2.1 | 1.1 | 0.3 |
+| seq_flow | 1 | 1.4 | 1.6 | 1.8 | 1.0 | 1.0 |
+| cmfb | 8 | 1.3 | 1.4 | 1.6 | 0.8 | 0.1 |
+| clkgen_off | 8 | 1.5 | 1.6 | 1.2 | 0.6 | 0.1 |
+| comp | 4 | 0.9 | 0.9 | 1.0 | 0.6 | 0.2 |
+| powerdown | 2 | 0.2 | 0.3 | 0.6 | 0.2 | 0.1 |
+| ota1, ota2, bias, bias_off | 32 | 0.6 | 0.7 | 0.6 | 0.3 | 0.0 |
+| seq_bench | 1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| int1_gain (signoff/int1.toml) | 3 | 0.3 | 0.3 | 0.3 | 0.2 | 0.1 |
+| all | 145, 137, 137, 137 | 229.1 | 235.4 | 196.4 | 101.6 | |
 
 The whole of `.ci/run` on commit 585c61b, in a clean clone with an empty
 HOME, took 1816 s on 8 cores and ended SIGNOFF PASS for both
@@ -798,18 +808,26 @@ DAC lines, also ended SIGNOFF PASS, in 1926 s and 222.4 core-minutes
 (220.6 user, 1.8 system), with the 256-cycle runs at 106.5 (up to 6.6
 each), wakeup 33.3, sequencer 17.0, rewake 13.2 and settling 10.4.
 ngspice's counts at tt were exactly those of the table below, so the
-same runs varied by a fifth in CPU time between the two. The long decks now print ngspice's
-counts, and the run's counts at tt are given below, with those of the
-same density run on commit cabd490, with the previous clock generator,
-run by the same `signoff sim` command with the counts added to its deck.
+same runs varied by a fifth in CPU time between the two. The `.ci/run`
+on commit a8510e7, in a clean clone with an empty HOME, took 936 s on 8
+cores and ended SIGNOFF PASS for both configurations, with 108.5 minutes
+of user and 1.8 of system time, 110.3 core-minutes. The long decks print
+ngspice's counts; the table below gives the counts at tt of the runs on
+585c61b and a8510e7, with those of the same density run on commit
+cabd490, with the previous clock generator, run by the same `signoff sim`
+command with the counts added to its deck.
 
 | Bench | Run at tt | Points | Iterations | Equations | Analysis time (s) |
 |---|---|---|---|---|---|
 | density, commit cabd490 | 5 MS/s, -0.5 FS | 68,252 | 321,538 | 2,506 | 387 |
-| density | 5 MS/s, -0.5 FS | 57,255 | 273,668 | 2,221 | 243 |
-| wakeup | 5 MS/s | 15,275 | 64,829 | 5,094 | |
-| rewake | 5 MS/s | 21,334 | 90,298 | 5,094 | |
-| settling | | 15,210 | 50,017 | 3,091 | |
+| density, commit 585c61b | 5 MS/s, -0.5 FS | 57,255 | 273,668 | 2,221 | 243 |
+| wakeup, commit 585c61b | 5 MS/s | 15,275 | 64,829 | 5,094 | |
+| rewake, commit 585c61b | 5 MS/s | 21,334 | 90,298 | 5,094 | |
+| settling, commit 585c61b | | 15,210 | 50,017 | 3,091 | |
+| density, commit a8510e7 | 5 MS/s, -0.5 FS | 57,348 | 273,126 | 2,221 | |
+| wakeup, commit a8510e7 | 5 MS/s | 15,226 | 64,525 | 5,094 | |
+| rewake, commit a8510e7 | 5 MS/s | 21,251 | 89,746 | 5,094 | |
+| settling, commit a8510e7 | | 15,210 | 50,017 | 3,091 | |
 
 The new clock generator has 126 transistors against 178, and it took
 16 % of the points, 15 % of the iterations, 11 % of the equations and
@@ -819,9 +837,17 @@ cycles took 86.7 core-minutes on 585c61b and 106.5 on fa5d23b, against
 The decks that did not change ran slower again on 585c61b: the sequencer
 bench, whose deck and circuit are the same as on dbc4c37, took 45 %
 longer, and the wakeup and rewake decks, whose clock generator is now the
-smaller one, 13 and 12 % longer. The run is therefore at 205 to 222
-core-minutes against the budget of 200 and the target of 180, and
-ci_budget stays in signoff/pending with these figures. Four
+smaller one, 13 and 12 % longer. On a8510e7, with the rebuilt OTA2,
+every count lies within 0.6 % of 585c61b's, and yet every bench took
+about half of the CPU time: the 20 runs of 256 cycles 50.3 core-minutes,
+none over 3.2, and the sequencer bench, still unchanged since dbc4c37,
+6.8 against 19.1. The same counts have thus cost from 110 to 222
+core-minutes on this kind of machine, and the per-thread speed of the
+machine, not the decks, sets where a run lands between them. The one run
+on a8510e7 meets the budget of 200, the target of 180 and the plan's 4
+core-minutes a 256-cycle run; the two before it, with the same counts,
+did not, so ci_budget stays in signoff/pending until repeated runs
+meet it. Four
 attempts to bring it down are recorded: reltol = 5e-3 and 3e-3 in the
 256-cycle deck, both refused by the comparison of settings (design
 failures, section 5), the model's agreement taken from the density runs

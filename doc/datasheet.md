@@ -99,28 +99,28 @@ co-simulated in Icarus behind its kit output drivers; every other
 transistor figure has every cell on transistors.
 
 <!-- results begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| sndr_5m | at least 50 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
-| sndr_2m5 | at least 50 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
-| sndr_5m_stretch (stretch) | at least 54 dB | 52.83 | 52.8 | 52.42 | 52.57 | model (extracted int1) |
-| sndr_2m5_stretch (stretch) | at least 54 dB | 52.7 | 52.89 | 52.44 | 52.59 | model (extracted int1) |
-| model_agreement | at most 2 %FS | 0.7812 | 0 | 0 | 0 | model and extracted int1 |
+| sndr_5m | at least 50 dB | 52.69 | 52.73 | 52.71 | 52.85 | model (extracted int1) |
+| sndr_2m5 | at least 50 dB | 52.66 | 52.91 | 52.75 | 52.39 | model (extracted int1) |
+| sndr_5m_stretch (stretch) | at least 54 dB | 52.69 | 52.73 | 52.71 | 52.85 | model (extracted int1) |
+| sndr_2m5_stretch (stretch) | at least 54 dB | 52.66 | 52.91 | 52.75 | 52.39 | model (extracted int1) |
+| model_agreement | at most 2 %FS | 0.7812 | 0.7812 | 0 | 0 | model and extracted int1 |
 | ota1_gain | at least 45 dB | 55.04 | 54.97 | 51.99 | 51.79 | schematic |
 | ota1_stability | at least 60 deg | 67.49 | 64.91 | 70.91 | 70.89 | schematic |
-| ota2_stability | at least 60 deg | 75.31 | 75.58 | 78.58 | 79.75 | schematic |
+| ota2_stability | at least 60 deg | 69.29 | 69.29 | 72.9 | 73.56 | schematic |
 | settling | at most 0.1 % | 0 | 0.001223 | 4.437e-05 | 0.0004372 | extracted int1 |
 | density_tt | at most 2 %FS | 0.7812 |  |  |  | extracted int1 |
 | density | at most 2 %FS | 0.7812 | 0.7812 | 0.7812 | 0.7812 | extracted int1 |
 | density_mismatch | at most 2 %FS | 1.562 |  |  |  | extracted int1 |
 | data_valid | at most 4 us | 3.251 | 3.252 | 3.252 | 3.251 | extracted int1 |
-| cm1_wakeup | at most 10 mV | 3.808 | 5.013 | 6.471 | 2.437 | extracted int1 |
-| cm2_wakeup | at most 10 mV | 4.694 | 5.579 | 6.49 | 2.595 | extracted int1 |
-| supply_current | at most 300 uA | 148.9 |  |  |  | extracted int1 |
-| supply_current_stretch (stretch) | at most 180 uA | 148.9 |  |  |  | extracted int1 |
-| powerdown_current | at most 2 uA |  |  |  | 0.01478 | extracted int1 |
+| cm1_wakeup | at most 10 mV | 4.134 | 5.536 | 7.395 | 2.02 | extracted int1 |
+| cm2_wakeup | at most 10 mV | 2.617 | 3.517 | 4.985 | 1.408 | extracted int1 |
+| supply_current | at most 300 uA | 167.8 |  |  |  | extracted int1 |
+| supply_current_stretch (stretch) | at most 180 uA | 167.8 |  |  |  | extracted int1 |
+| powerdown_current | at most 2 uA |  |  |  | 0.01494 | extracted int1 |
 | seq_bench | at most 0 | 0 |  |  |  | RTL |
 | seq_reset | at most 0 | 0 |  |  |  | RTL |
 | seq_route | at most 0 | 0 |  |  |  | routed netlist |
@@ -128,20 +128,20 @@ transistor figure has every cell on transistors.
 | seq_hold_slow | at least 0 ns | 0.63 |  |  |  | routed netlist |
 | seq_setup_fast | at least 0 ns | 19.86 |  |  |  | routed netlist |
 | seq_hold_fast | at least 0 ns | 0.155 |  |  |  | routed netlist |
-| ota2_gain | at least 40 dB | 60.66 | 59.75 | 56.34 | 56.72 | schematic |
+| ota2_gain | at least 40 dB | 59.97 | 59.07 | 56.23 | 56.7 | schematic |
 | density_valid | at least 3.15 and at most 3.35 us | 3.251 | 3.251 | 3.251 | 3.251 | extracted int1 |
 | density_valid_modes | at least 3.15 and at most 3.35 us | 3.251 |  |  |  | extracted int1 |
-| density_period | at least -0.1 and at most 0.1 ns | -7.422e-05 | -0.000293 | -0.0003125 | -1.563e-05 | extracted int1 |
-| density_period_modes | at least -0.1 and at most 0.1 ns | 0.0002031 |  |  |  | extracted int1 |
+| density_period | at least -0.1 and at most 0.1 ns | 0.0001367 | -0.0002148 | -0.000125 | -1.172e-05 | extracted int1 |
+| density_period_modes | at least -0.1 and at most 0.1 ns | 0.0001953 |  |  |  | extracted int1 |
 | cmfb_settling | at most 2 us | 0.395 | 0.395 | 0.395 | 0.395 | schematic |
-| vcm_wakeup | at most 30 mV | 6.463 | 10.97 | 9.04 | 3.516 | extracted int1 |
-| reference_powerdown | at most 0.1 uA |  |  |  | 0.0004211 | extracted int1 |
-| wakeup_rate | at most 1 % | 0.0002 | 0.00085 | 0.0001833 | 6.667e-05 | extracted int1 |
+| vcm_wakeup | at most 30 mV | 6.717 | 11.69 | 9.743 | 3.3 | extracted int1 |
+| reference_powerdown | at most 0.1 uA |  |  |  | 0.0004747 | extracted int1 |
+| wakeup_rate | at most 1 % | 8.333e-05 | 0.0006667 | 4.167e-05 | 0.0001 | extracted int1 |
 | wakeup_loop | at most 20 %FS | 3.333 | 3.333 | 3.333 | 3.333 | extracted int1 |
 | rewake_glitch_drop | at most 20 ns | 0.679 |  |  | 0.488 | extracted int1 |
 | rewake_glitch_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | rewake_sleep_drop | at most 20 ns | 0.68 |  |  | 0.49 | extracted int1 |
-| rewake_sleep_low | at most 0.1 V | 4.446e-05 |  |  | 9.548e-05 | extracted int1 |
+| rewake_sleep_low | at most 0.1 V | 4.459e-05 |  |  | 9.613e-05 | extracted int1 |
 | rewake_second_valid | at most 4 us | 3.251 |  |  | 3.251 | extracted int1 |
 | bias_current | at least 4.75 and at most 5.25 uA | 5.036 | 4.94 | 4.988 | 5.106 | schematic |
 | bias_sink_current | at least 4.75 and at most 5.25 uA | 4.971 | 4.908 | 4.947 | 5.008 | schematic |
@@ -171,6 +171,8 @@ transistor figure has every cell on transistors.
 | clk_mode_ph1 | at least 85 ns | 96.41 | 94.28 | 94.76 | 97.48 | schematic |
 | clk_mode_ph2 | at least 85 ns | 96.26 | 94.15 | 94.82 | 97.27 | schematic |
 | clk_mode_off | at most 0.1 V | 0.0002273 | 0.0002319 | 0.0002307 | 0.0001681 | schematic |
+| int2_settle_5m | at most 1 % | 0.0005393 | 0.005478 | 0.001891 | 0.0006538 | model (extracted int1) |
+| int2_settle_2m5 | at most 1 % | 0.0004033 | 0.0002503 | 0.0004809 | 0.0005949 | model (extracted int1) |
 <!-- results end -->
 
 ## 5 Current
@@ -183,23 +185,23 @@ reported in both states, and the power-down row excludes it. The
 switched-capacitor CMFBs draw no static current.
 
 <!-- currents begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Block | State | Corner | Current, mode 0 (uA) |
 |---|---|---|---|
 | OTA1 with its shunts | operation | tt | 80 |
-| OTA2 | operation | tt | 34.9 |
+| OTA2 | operation | tt | 53.8 |
 | comparator and SR latch | operation | tt | 0.44 |
 | clock generator with its counted loads | operation | tt | 12.6 |
 | bias, without the 5 uA into ibias | operation | tt | 10 |
 | sequencer, kit cells | operation | tt | 0.255 |
-| whole modulator, VDD and ibias | operation | tt | 149 |
-| references, larger of the two | operation | tt | 18.2 |
+| whole modulator, VDD and ibias | operation | tt | 168 |
+| references, larger of the two | operation | tt | 18.3 |
 | bias | power-down | ff_hot | 0.00278 |
 | clock generator, clock running | power-down | ff_hot | 0.00403 |
 | sequencer, kit cells | power-down | ff_hot | 0.00661 |
-| whole modulator, VDD and ibias | power-down | ff_hot | 0.0147 |
-| references, larger of the two | power-down | ff_hot | 0.000421 |
+| whole modulator, VDD and ibias | power-down | ff_hot | 0.0148 |
+| references, larger of the two | power-down | ff_hot | 0.000445 |
 <!-- currents end -->
 
 ## 6 Wake-up
@@ -217,7 +219,7 @@ rises 50 ns before a clock edge, as the whole-modulator decks apply it.
 A low pulse on `en` drops `dvalid` at once and reruns the whole sequence,
 and a change of `mode` while running drops `dvalid` and reruns it in the
 new mode. The plot below shows the whole modulator waking at tt in 5 MS/s
-mode with a +0.5 FS input (wakeup deck, sources of commit 585c61b).
+mode with a +0.5 FS input (wakeup deck in the `.ci/run` on commit a8510e7).
 
 ![wake-up](sdm_wakeup.png)
 
@@ -234,26 +236,27 @@ of the kit's mismatch, from each device's sensitivity (within 2.7 % of
 -6 dBFS at 19.9 kHz in 5 MS/s mode and 9.96 kHz in 2.5 MS/s mode, and the
 SNDR is taken over 65,536 samples with a Hann window. The table below gives
 the figure at each corner with the ideal loop on the same tone, from the
-`.ci/run` on commit 585c61b.
+`.ci/run` on commit a8510e7.
 
 <!-- model begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Corner | OTA1 gain (dB) | x1 limit (V) | int2 settling (%) | OTA1 noise estimate (uV) | kT/C estimate (uV) | int1 offset (mV) | comparator offset (mV) | SNDR 5 MS/s (dB) | SNDR 2.5 MS/s (dB) | ideal loop (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 55.0 | 1.52 | 2.37 | 89 | 26 | 9.1 | 11.3 | 52.83 | 52.70 | 53.35 |
-| ss_cold | 55.0 | 1.29 | 16.26 | 83 | 21 | 8.6 | 10.8 | 52.80 | 52.89 | 53.35 |
-| ss_hot | 52.0 | 1.22 | 16.63 | 95 | 27 | 9.7 | 12.3 | 52.42 | 52.44 | 53.35 |
-| ff_hot | 51.8 | 1.51 | 0.91 | 111 | 30 | 12.9 | 11.7 | 52.57 | 52.59 | 53.35 |
+| tt | 55.0 | 1.52 | 0.00 | 89 | 26 | 6.1 | 10.2 | 52.69 | 52.66 | 53.35 |
+| ss_cold | 55.0 | 1.29 | 0.01 | 83 | 21 | 6.0 | 9.9 | 52.73 | 52.91 | 53.35 |
+| ss_hot | 52.0 | 1.22 | 0.00 | 95 | 27 | 6.4 | 10.5 | 52.71 | 52.75 | 53.35 |
+| ff_hot | 51.8 | 1.51 | 0.00 | 111 | 30 | 8.7 | 10.3 | 52.85 | 52.39 | 53.35 |
 <!-- model end -->
 
-The loop alone gives 53.35 dB on this tone, so the circuit costs 0.5 to
-1.1 dB. The 54 dB stretch goal is out of reach of a one-bit second-order loop at an
+The loop alone gives 53.35 dB on this tone, so the circuit costs 0.4 to
+1.0 dB. The 54 dB stretch goal is out of reach of a one-bit second-order loop at an
 oversampling ratio of 25 at -6 dBFS. The curve of SNDR against input level
 and the output spectra below come from the model with the block figures of
-ss_hot, the corner with the lowest SNDR in 5 MS/s mode (make model-sweeps);
-in 2.5 MS/s mode the lowest, 52.52 dB at ss_cold and ff_hot, lies within
-0.3 dB of ss_hot's. The peak SNDR is 53.9 dB in 5 MS/s mode at -4 dBFS and 54.1 dB in
+ss_hot (make model-sweeps), the corner with the lowest SNDR in 5 MS/s mode
+before OTA2 was rebuilt; in the `.ci/run` on commit a8510e7 the lowest
+figures are 52.69 dB at tt in 5 MS/s mode and 52.39 dB at ff_hot in
+2.5 MS/s mode, 0.02 and 0.36 dB below ss_hot's. The peak SNDR is 53.9 dB in 5 MS/s mode at -4 dBFS and 54.1 dB in
 2.5 MS/s mode at -3 dBFS, with the offsets at their worst signs (make
 model-sweeps on 2026-12-24, sources of commit 5288466).
 
@@ -271,14 +274,14 @@ logic co-simulated, and count the decision that each ph2 phase of the
 window uses.
 
 <!-- agreement begin -->
-<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit 585c61b -->
+<!-- written by scripts/datasheet_tables.py from the run of .ci/run on commit a8510e7 -->
 
 | Corner | Input (FS) | Ones, transistors | Ones, model | Difference (%FS) |
 |---|---|---|---|---|
 | tt | +0.5 | 191 | 192 | 0.78 |
 | tt | -0.5 | 64 | 65 | 0.78 |
-| ss_cold | +0.5 | 192 | 192 | 0.00 |
-| ss_cold | -0.5 | 65 | 65 | 0.00 |
+| ss_cold | +0.5 | 191 | 192 | 0.78 |
+| ss_cold | -0.5 | 64 | 65 | 0.78 |
 | ss_hot | +0.5 | 192 | 192 | 0.00 |
 | ss_hot | -0.5 | 65 | 65 | 0.00 |
 | ff_hot | +0.5 | 192 | 192 | 0.00 |
@@ -328,5 +331,5 @@ plan expected. Each open item of the sign-off stands in signoff/pending.
 | Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25 |
 | Crossings | at the skewed crossings (sf and fs) vcm at the end of the reset lies up to 61.9 mV from the references' mid-point against 30 mV, and the OTAs' output common modes at data-valid up to 17.5 mV against 10 mV (make crossings on 2026-12-24, sources of commit 5288466, schematic blocks, first integrator extracted); the previous clock generator gave 53.0 and 15.7 mV there |
 | Sequencer layout | the flow synthesises the RTL itself (57 cells before buffering), where the simulated netlist has 48; both come from the same RTL |
-| CI time | `.ci/run` took 205 core-minutes on commit 585c61b and 222 on commit fa5d23b against a budget of 200, with the clock generator rebuilt; its 256-cycle runs took up to 5.5 and 6.6 core-minutes each against 4 |
+| CI time | `.ci/run` took 205 core-minutes on commit 585c61b and 222 on commit fa5d23b against a budget of 200, with the clock generator rebuilt, its 256-cycle runs up to 5.5 and 6.6 core-minutes each against 4; on commit a8510e7, with ngspice's counts within 0.6 % of those, it took 110 and the 256-cycle runs up to 3.2, so the budget is met on one run of three |
 | Later phase | the sinc decimator and the two-bit quantizer are not part of this design |

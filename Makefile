@@ -168,12 +168,15 @@ model-sweeps: all
 # run. Log: build/signoff/offset-population.log.
 POPULATION_CORNERS := tt,ss_cold,ss_hot,ff_hot
 
+# signoff_sim CONFIG, BENCH, NAME, OPTIONS: one bench of CONFIG into
+# build/signoff/NAME, with its log kept beside it and printed, and
+# signoff's exit status
+signoff_sim = signoff sim $(1) $(2) -j $(JOBS) $(4) --out build/signoff/$(3) \
+  > build/signoff/$(3).log 2>&1; status=$$?; cat build/signoff/$(3).log; exit $$status
+
 offset-population: all
 	@mkdir -p build/signoff
-	signoff sim studies/sdm_studies.toml offset_population \
-	  --corner $(POPULATION_CORNERS) -j $(JOBS) --out build/signoff/offset-population \
-	  > build/signoff/offset-population.log 2>&1; status=$$?; \
-	  cat build/signoff/offset-population.log; exit $$status
+	$(call signoff_sim,studies/sdm_studies.toml,offset_population,offset-population,--corner $(POPULATION_CORNERS))
 
 # int2-pole: the second integrator's own pole over 24 cycles in both modes
 # at POLE_CORNERS, from studies/sdm_studies.toml. Log:
@@ -182,9 +185,7 @@ POLE_CORNERS ?= ff_hot
 
 int2-pole: all
 	@mkdir -p build/signoff
-	signoff sim studies/sdm_studies.toml int2_pole --corner $(POLE_CORNERS) -j $(JOBS) \
-	  --out build/signoff/int2-pole > build/signoff/int2-pole.log 2>&1; status=$$?; \
-	  cat build/signoff/int2-pole.log; exit $$status
+	$(call signoff_sim,studies/sdm_studies.toml,int2_pole,int2-pole,--corner $(POLE_CORNERS))
 
 # model-ideal: the ideal loop on five tone bins, without and with the resonator
 model-ideal: model
@@ -247,10 +248,8 @@ signoff: all
 COMPARE := --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at mode=0,1 --at vin=0.5,-0.5
 JOBS    ?= $(shell nproc)
 
-# density_sim NAME, OPTIONS: the density bench into build/signoff/NAME, with
-# its log kept beside it and printed, and signoff's exit status
-density_sim = signoff sim signoff/sdm.toml density -j $(JOBS) $(2) --out build/signoff/$(1) \
-  > build/signoff/$(1).log 2>&1; status=$$?; cat build/signoff/$(1).log; exit $$status
+# density_sim NAME, OPTIONS: the density bench into build/signoff/NAME
+density_sim = $(call signoff_sim,signoff/sdm.toml,density,$(1),$(2))
 
 density-kit: all
 	@mkdir -p build/signoff

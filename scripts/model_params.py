@@ -478,7 +478,7 @@ def kit_value(text, lookup, draw, draws):
     return value
 
 
-def assignments(words, where):
+def assignments(words):
     """name: value text of 'name=value' words; None if a word is not one."""
     found = {}
     for word in words:
@@ -499,16 +499,16 @@ def read_kit(header_text, header_dir, models):
     the subcircuit of each model in models. A name given twice with
     different values, or on a line that cannot be read, is kept as unknown."""
     includes = re.findall(r"(?im)^\s*\.include\s+\"?([^\"\s]+)", header_text)
-    sources = [("header", header_text)]
+    sources = [header_text]
     for include in includes:
         path = pathlib.Path(header_dir, include)
         try:
-            sources.append((str(path), path.read_text(errors="replace")))
+            sources.append(path.read_text(errors="replace"))
         except OSError as error:
             raise ModelError(f"{path}: cannot be read ({error.strerror})") from None
 
     params, unreadable, blocks = {}, set(), {}
-    for where, text in sources:
+    for text in sources:
         depth, block = 0, None
         for line in kit_lines(text):
             first = line.split(None, 1)[0].lower()
@@ -523,7 +523,7 @@ def read_kit(header_text, header_dir, models):
                 depth, block = depth - 1, None
             elif first == ".param" and not depth:
                 words = tokens(line.lower())
-                found = assignments(words[1:], where)
+                found = assignments(words[1:])
                 if found is None:
                     unreadable.update(word.partition("=")[0] for word in words[1:])
                     continue
@@ -546,16 +546,16 @@ def kit_device(name, block):
     draws = sum(line.count("agauss(") for line in block)
     if draws != 1:
         raise ModelError(f"{name}: the kit's subcircuit draws {draws} times, not once")
-    local = assignments([word for word in tokens(block[0])[2:] if "=" in word], name) or {}
+    local = assignments([word for word in tokens(block[0])[2:] if "=" in word]) or {}
     elements = [tokens(line) for line in block[1:] if line.startswith("m")]
     if len(elements) != 1:
         raise ModelError(f"{name}: {len(elements)} transistors in the kit's subcircuit, not one")
-    values = assignments([word for word in elements[0] if "=" in word], name)
+    values = assignments([word for word in elements[0] if "=" in word])
     if values is None or "delvto" not in values:
         raise ModelError(f"{name}: the kit's transistor has no readable delvto")
     for line in block[1:]:
         if line.startswith(".param"):
-            found = assignments(tokens(line)[1:], name)
+            found = assignments(tokens(line)[1:])
             if found is None:
                 raise ModelError(f"{name}: unreadable '.param' line in the kit")
             local.update(found)
@@ -635,7 +635,7 @@ def cell_devices(cells, cell, kit):
             raise ModelError(f"{cell}: {words[0]} is a {model}, not a kit transistor")
         if len(position) != 5:
             raise ModelError(f"{cell}: {words[0]} has {len(position) - 1} nets, not four")
-        values = assignments([word for word in words[1:] if "=" in word], words[0])
+        values = assignments([word for word in words[1:] if "=" in word])
         if values is None:
             raise ModelError(f"{cell}: unreadable parameters on {words[0]}")
         devices.append({"name": words[0], "model": model, "gate": position[1],

@@ -308,7 +308,10 @@ the extracted first integrator.
      - At least 200 seeded draws a corner, or a method that fits CI and
        agrees with them, applied at three sigma at the worse sign.
      - The model bench's offsets; make model-sweeps rerun with them.
-     - Open. Not built yet.
+     - Run on 2026-12-24 (sources of commit 5288466, schematic), as the
+       row below that takes the offsets from the devices' sensitivities:
+       each sigma within 2.7 % of 200 draws at every corner, and
+       make model-sweeps rerun with them.
    * - OTA1's three-sigma offset (6.2 to 6.5 mV) is twice the plan's
        3 mV, and 89 % of its variance is in the mirrors and sinks.
      - blocks density with mismatch beyond about 2 sigma
@@ -459,10 +462,11 @@ the extracted first integrator.
        offsets in CI by the operating-point method, with 200-draw
        populations as make targets.
      - The README's CI table.
-     - Open. The clock generator is rebuilt, and the .ci/runs on commits
-       585c61b, fa5d23b and a8510e7 took 205, 222 and 110 core-minutes
-       with the same ngspice counts; ci_budget stays
-       in signoff/pending.
+     - Open. The clock generator is rebuilt, the offsets come from the
+       devices' sensitivities with the 200-draw populations as a make
+       target (commit 5288466), and the .ci/runs on commits 585c61b,
+       fa5d23b and a8510e7 took 205, 222 and 110 core-minutes with the
+       same ngspice counts; ci_budget stays in signoff/pending.
    * - Neither the schematic nor Magic's extraction carries sa and sb, so
        a row meant to guard the drawing's stress cannot see it.
      - a row that passes while the layout is wrong

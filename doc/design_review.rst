@@ -407,8 +407,9 @@ the extracted first integrator.
        core-minutes, with the 256-cycle runs at 86.7 and 106.5 against
        130.0; the .ci/run on commit a8510e7, with the same ngspice counts
        within 0.6 %, took 110 core-minutes, the 256-cycle runs 50.3 and
-       none over 3.2. ci_budget stays in signoff/pending until repeated
-       runs meet the budget.
+       none over 3.2, and on commit 54e5e8c 113 and 3.4. ci_budget stays
+       in signoff/pending until the counts leave room for the slowest
+       machine seen (222 core-minutes on the present counts).
    * - The crossing period miss is set by the bench's 0.2 ns step.
      - could hide a real period error
      - The period measured so that the step does not set it: 20 ps steps

@@ -843,11 +843,15 @@ about half of the CPU time: the 20 runs of 256 cycles 50.3 core-minutes,
 none over 3.2, and the sequencer bench, still unchanged since dbc4c37,
 6.8 against 19.1. The same counts have thus cost from 110 to 222
 core-minutes on this kind of machine, and the per-thread speed of the
-machine, not the decks, sets where a run lands between them. The one run
-on a8510e7 meets the budget of 200, the target of 180 and the plan's 4
-core-minutes a 256-cycle run; the two before it, with the same counts,
-did not, so ci_budget stays in signoff/pending until repeated runs
-meet it. Four
+machine, not the decks, sets where a run lands between them. The `.ci/run`
+on commit 54e5e8c, whose decks are those of a8510e7, ended SIGNOFF PASS
+with every figure the same as on a8510e7, in 957 s and 112.9
+core-minutes (111.2 user, 1.7 system), the 256-cycle runs at 51.5 and
+none over 3.4. Those two runs meet the budget of 200, the target of 180
+and the plan's 4 core-minutes a 256-cycle run; the two before them, with
+the same counts, did not, so ci_budget stays in signoff/pending until
+the counts leave room for the slowest machine seen, 222 core-minutes on
+the present counts. Four
 attempts to bring it down are recorded: reltol = 5e-3 and 3e-3 in the
 256-cycle deck, both refused by the comparison of settings (design
 failures, section 5), the model's agreement taken from the density runs

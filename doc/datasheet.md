@@ -331,5 +331,5 @@ plan expected. Each open item of the sign-off stands in signoff/pending.
 | Stretch goals | 54 dB SNDR is out of reach of a one-bit loop at an oversampling ratio of 25 |
 | Crossings | at the skewed crossings (sf and fs) vcm at the end of the reset lies up to 61.9 mV from the references' mid-point against 30 mV, and the OTAs' output common modes at data-valid up to 17.5 mV against 10 mV (make crossings on 2026-12-24, sources of commit 5288466, schematic blocks, first integrator extracted); the previous clock generator gave 53.0 and 15.7 mV there |
 | Sequencer layout | the flow synthesises the RTL itself (57 cells before buffering), where the simulated netlist has 48; both come from the same RTL |
-| CI time | `.ci/run` took 205 core-minutes on commit 585c61b and 222 on commit fa5d23b against a budget of 200, with the clock generator rebuilt, its 256-cycle runs up to 5.5 and 6.6 core-minutes each against 4; on commit a8510e7, with ngspice's counts within 0.6 % of those, it took 110 and the 256-cycle runs up to 3.2, so the budget is met on one run of three |
+| CI time | `.ci/run` took 205 core-minutes on commit 585c61b and 222 on commit fa5d23b against a budget of 200, with the clock generator rebuilt, its 256-cycle runs up to 5.5 and 6.6 core-minutes each against 4; on commit a8510e7, with ngspice's counts within 0.6 % of those, it took 110, and 113 on commit 54e5e8c, with the 256-cycle runs up to 3.4, so the budget is met on two runs of four |
 | Later phase | the sinc decimator and the two-bit quantizer are not part of this design |
